@@ -1,0 +1,47 @@
+power-up and a full mode cycle
+.param code=16
+
+* board
+vsupply supply 0 pwl(0 0 100u {vdd})
+rsupply supply vin 0.2
+vreference reference 0 {vref}
+rreference reference vref 10k
+vstate state_drive 0 pwl(0 0 14m 0 14.00001m 1.8 15.5m 1.8 15.50001m 0)
+rstate state_drive state 1k
+.include trim_pins.spice
+cout vout esr 4.7u
+resr esr sense 0.1
+vsense sense 0 0
+iload vout 0 pwl(0 0.1u 14.02m 0.1u 14.021m 10m 15m 10m 15.001m 0.1u)
+
+xdut vin 0 vout vref state trim0 trim1 trim2 trim3 trim4 tnr_regulator
+.include $ROOT/spice/tnr_regulator.spice
+
+.control
+tran 100n 17m 0 2u
+let reference = 1000*v(xdut.xbias.vr)
+meas tran reference_mv avg reference from=12m to=14m
+meas tran standby_high max v(vout) from=12m to=14m
+meas tran standby_low min v(vout) from=12m to=14m
+meas tran idle_high max v(vout) from=14.01m to=14.02m
+meas tran idle_low min v(vout) from=14.01m to=14.02m
+meas tran loaded_high max v(vout) from=14.1m to=15m
+meas tran loaded_low min v(vout) from=14.1m to=15m
+meas tran returned_high max v(vout) from=16m to=17m
+meas tran returned_low min v(vout) from=16m to=17m
+if reference_mv < 1
+  echo "Error: the current reference did not start"
+end
+let errors = vector(8)
+let errors[0] = abs(standby_high - 1.8)
+let errors[1] = abs(standby_low - 1.8)
+let errors[2] = abs(idle_high - 1.8)
+let errors[3] = abs(idle_low - 1.8)
+let errors[4] = abs(loaded_high - 1.8)
+let errors[5] = abs(loaded_low - 1.8)
+let errors[6] = abs(returned_high - 1.8)
+let errors[7] = abs(returned_low - 1.8)
+let error_mv = 1000*vecmax(errors)
+print error_mv
+.endc
+.end

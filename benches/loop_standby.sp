@@ -1,0 +1,48 @@
+standby loop gain, broken at the standby OTA feedback input
+.param iload=10u code=16
+
+* board
+vsupply supply 0 {vdd}
+rsupply supply vin 0.2
+vreference reference 0 {vref}
+rreference reference vref 10k
+vstate state_drive 0 0
+rstate state_drive state 1k
+.include trim_pins.spice
+cout vout esr 4.7u
+resr esr sense 0.1
+vsense sense 0 0
+iload vout 0 {iload}
+
+* the macro, with the standby OTA fed from the break
+xbias vin 0 isb iao ifs ibl tnr_bias
+xmode vin 0 state act actb tnr_mode
+xstandby_ota vin 0 vref fbo pgs isb actb tnr_standby_ota
+xstandby_pass vin vout pgs actb tnr_standby_pass
+xactive_ota vin 0 vref fb oas iao act tnr_active_ota
+xfollower vin 0 oas pga vout ifs ibl act tnr_follower
+xactive_pass vin vout pga act tnr_active_pass
+xdivider vout fb 0 trim0 trim1 trim2 trim3 trim4 tnr_divider
+
+* loop break, closed at DC
+lbreak fb fbo 1e6
+cinject fbo inject 1
+vinject inject 0 dc 0 ac 1
+
+.control
+op
+let reference_mv = 1000*v(xbias.vr)
+print reference_mv v(vout)
+if reference_mv < 1
+  echo "Error: the current reference did not start"
+end
+ac dec 40 0.01 100meg
+let gain = -v(fb)/v(fbo)
+let gain_db = db(gain)
+let phase_deg = 180/pi*cph(gain)
+meas ac crossover_hz when gain_db=0
+meas ac crossing_phase find phase_deg when gain_db=0
+let pm_deg = 180 + crossing_phase
+print crossover_hz pm_deg
+.endc
+.end
