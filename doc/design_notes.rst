@@ -12,3 +12,53 @@ Weak pull-up outside the model bins
 -----------------------------------
 
 The mode control's pull-up was first one PMOS of L = 60 um, and ngspice stopped with "could not find a valid modelname", because the kit bins g5v0d10v5 devices only up to L = 20 um. The pull-up is now three devices of L = 20 um in series, which draw 0.9 uA at tt and 3.0 V and 1.7 uA at ff and 4.0 V in active mode.
+
+Beta-multiplier current tracked the supply
+------------------------------------------
+
+The first tnr_bias rose about 14 percent from 2.2 V to 4.0 V, with the PMOS mirror at L = 8 um and at L = 20 um alike, because the kit's weak-inversion output conductance does not fall with length. A cascode on the output side of the mirror holds its drain 0.17 V below VIN, and the rise is now about 2 percent at every corner. A cascode of L = 2 um added body current at high drain voltage, 18 percent at 4.0 V and ff_hot, so it was lengthened to 4 um.
+
+Start-up held off by a fast ramp
+--------------------------------
+
+A 10 us supply ramp coupled the start-up sense node up to 62 percent of VIN through the injector gate and the sense device's drain, so the injector was nearly off and the reference took 249 us to settle at ss_cold. An L = 1 um injector and a 53 fF MIM capacitor on the sense node bring this to 65 us. A single L = 20 um current limiter let the injector overshoot 40 times while the mirror gate lagged the ramp, and four such devices in series now limit it.
+
+Trim segment wired in parallel
+------------------------------
+
+The first 16-unit trim segment had a plain VOUT label on its top pin, so all 16 units hung from VOUT in parallel. A chain-length check of the netlist found it, and the label now names the segment's inner nodes.
+
+FB pole from the resistor bodies
+--------------------------------
+
+Without a feed-forward capacitor, FB falls 3 dB at 140 kHz, because the body capacitance of the divider's own units loads it. A 1.17 pF MIM capacitor across the top leg keeps FB within 1.9 dB and 4.7 degrees of its DC ratio up to 10 MHz.
+
+OAS pole on the active crossover
+--------------------------------
+
+The first active chain, with a follower of W = 100 um and loads of W = 25 um and L = 2 um, crossed over at 204 kHz with its OAS pole at 210 kHz, because the follower gate added about 50 fF and the OTA gain was 49 dB. A follower of W = 50 um, inputs of L = 1 um and loads of L = 1.8 um put the OAS pole above 4.2 times the crossover.
+
+Model bin edge at L = 2 um
+--------------------------
+
+The pfet_g5v0d10v5 bins for 1 um to 2 um and 2 um to 4 um differ in impact ionisation, so an active load of L = 2 um gave 43.5 dB when typed and 41.6 dB from an expression. The loads are L = 1.8 um, away from the edge.
+
+Drain resistance of a multi-finger device
+-----------------------------------------
+
+The kit does not divide nrd and nrs by the finger count, and its drain sheet resistance is 1700 ohm per square. A wrong nrd on the wide pass device cost 2.4 percent of its current, so nrd and nrs are 0.29 um over the total width.
+
+Overshoot when the active loop wakes
+------------------------------------
+
+The handover bench showed VOUT rising 13 mV within 1 us of STATE going high, above the active level. In standby the active OTA's mirror node floats near VIN, so when the tail turned on, the mirror output device was still off and the output-side input device pulled OAS down to 0.84 V and PGA to 0.57 V. The OAS preset is now released about 1 us after ACT rises, through a two-device transmission resistor and a 0.45 pF MIM capacitor inside tnr_active_ota, so the mirror settles while OAS is still held. The rise above the standby level fell from 13 mV to 8.6 mV, of which about 3 mV lies above the active level (handover bench at tt).
+
+Power-up slower than the cycle bench allowed
+--------------------------------------------
+
+The first cycle bench expected regulation 6 ms after the supply ramp and saw 1.04 V to 1.45 V. The standby pass device limits the power-up current to about 1 mA, so charging 4.7 uF to 1.8 V takes about 9 ms. The bench now waits 12 ms before its first window. The limit is kept, since it also bounds the inrush drawn from the storage capacitor.
+
+Active OTA offset above its budget
+----------------------------------
+
+A 30-sample mismatch run of the active OTA gave 2.9 mV of input-referred offset sigma against about 1.9 mV. The kit's threshold mismatch is per device, so a pair is 1.4 times worse, and the small saturation voltage that light load needs puts the load's gm at about 0.8 of the input pair's. Inputs of 80 um^2 and loads of 100 um^2 pulled the OAS pole down to 2.3 times the crossover. The level difference between the loops is therefore about 15.5 mV at 3 sigma against the 12 mV budget. The handover over 30 trimmed samples still falls at most 16.6 mV against 50 mV (handover_trimmed at tt, schematic), and the offset is left for the corner and mismatch closure.
