@@ -31,7 +31,30 @@ The node must keep its load under 50 uA before it lowers STATE, and wait 20 us a
 
 ## Results
 
-RESULTS
+The table below is the specification table that `signoff run signoff/regulator.toml` wrote in the CI run of commit 15309ac. Every figure comes from the schematics, simulated with junction areas and estimated wire capacitance, since no block is drawn yet. The run ended SIGNOFF OPEN, because the model agreement row has no model bench yet.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Untrimmed standby output error, 3 sigma of mismatch, 27 C, 3.0 V | at least -40, at most 40 | 10.317 | mV | tt, 3sigma of 30 samples | -7.276 | 10.317 | met on the schematic |
+| Trimmed standby output error over 2.2 to 4.0 V, 0 to 70 C, 0.1 to 50 uA, each sample trimmed on itself | at most 10 | 3.3669 | mV | ss_cold sample 20 | 1.1074 | 3.3669 | met on the schematic |
+| Standby quiescent current, no load, divider included, 4.0 V, 27 C | at most 0.8 | 0.39671 | uA | tt vdd=4.0 | 0.39671 | 0.39671 | met on the schematic |
+| Active quiescent current, no load, 3.0 V, 27 C | at most 30 | 19.293 | uA | tt | 19.293 | 19.293 | met on the schematic |
+| Fall below the pre-step output when the load steps 0.1 uA to 10 mA in 1 us, 20 us after STATE rises | at most 50 | 11.699 | mV | ss_cold | 11.426 | 11.699 | met on the schematic |
+| Active loop phase margin at 10 uA and 10 mA | at least 50 | 90.211 | deg | ff_hot iload=10u | 90.211 | 101.2 | met on the schematic |
+| Off-state leakage of the active pass device into the output, 70 C, 4.0 V | at most 10 | 0.0074394 | nA | ff_hot | 0.0074394 | 0.0074394 | met on the schematic |
+| Standby PSRR at 1 kHz | at least 40 | 70.227 | dB | tt | 70.227 | 70.227 | met on the schematic (stretch) |
+| Whole circuit, power-up and a full standby, active, standby cycle: worst untrimmed output error in regulation | at most 60 | 10.188 | mV | tt | 10.188 | 10.188 | met on the schematic |
+| Whole circuit in both modes at light and full load: worst untrimmed output error | at most 60 | 9.971 | mV | ff_hot | 6.491 | 9.971 | met on the schematic |
+| Standby loop phase margin at 0.1 uA and 50 uA | at least 45 | 65.896 | deg | ff_hot iload=50u | 65.896 | 90.033 | met on the schematic |
+| Current reference settled within 10 percent, after the supply ramp ends, for a fast and a slow ramp | at most 200 | 64.711 | us | ss_cold ramp=10u | 0 | 64.711 | met on the schematic |
+| Verilog-A model against the transistors: trimmed standby output | at most 3 |  | mV |  |  |  | not measured |
+| Whole circuit in both modes at 70 C and 2.2 V, where the pass devices are weakest: worst untrimmed output error | at most 60 | 8.363 | mV | ss_cold temp=70 vdd=2.2 | 7.351 | 8.363 | met on the schematic |
+| Handover drop at 70 C and 2.2 V | at most 50 | 14.634 | mV | ss_cold temp=70 vdd=2.2 | 13.36 | 14.634 | met on the schematic |
+| Handover drop after a long unloaded active period, standby for 50 ms, then STATE high and 10 mA 20 us later | at most 50 | 14.426 | mV | ff_hot | 13.058 | 14.426 | met on the schematic |
+| Largest trim step of the divider away from 3.75 mV over all 32 codes, which bounds the switch-resistance residual of the trimmed budget | at most 0.5 | 0.056593 | mV | ff_hot | 0.054203 | 0.056593 | met on the schematic |
+| Handover drop of 30 mismatch samples, each trimmed on itself first, so that the level difference of the two loops is in it | at most 50 | 16.588 | mV | tt sample 30 | 8.372 | 16.588 | met on the schematic |
+| Current reference settled within 10 percent, after a 10 s supply ramp from 0 V ends, inside the 10 ms a harvester node waits before it loads the output | at most 10 | 0 | ms | tt | 0 | 0 | met on the schematic |
+| Current reference settled within 10 percent after the supply dips to 0.5 V and recovers over 1 s, inside the 10 ms a harvester node waits before it loads the output | at most 10 | 0 | ms | tt | 0 | 0 | met on the schematic |
 
 ## Using it
 
