@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while designing, with its cause and its fix.
+Each entry is a failure met while designing, with its cause and its fix. Every figure here comes from the schematic netlists. A figure given with a bench name comes from `signoff sim` of that bench, and the others come from block decks run by hand outside the project, which are not kept.
 
 Standby load regulation at ss_cold
 ----------------------------------
