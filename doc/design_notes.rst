@@ -62,3 +62,13 @@ Active OTA offset above its budget
 ----------------------------------
 
 A 30-sample mismatch run of the active OTA gave 2.9 mV of input-referred offset sigma against about 1.9 mV. The kit's threshold mismatch is per device, so a pair is 1.4 times worse, and the small saturation voltage that light load needs puts the load's gm at about 0.8 of the input pair's. Inputs of 80 um^2 and loads of 100 um^2 pulled the OAS pole down to 2.3 times the crossover. The level difference between the loops is therefore about 15.5 mV at 3 sigma against the 12 mV budget. The handover over 30 trimmed samples still falls at most 16.6 mV against 50 mV (handover_trimmed at tt, schematic), and the offset is left for the corner and mismatch closure.
+
+Capacitor current not saved
+---------------------------
+
+The first regulation bench measured the output capacitor's current as i(cout), which ngspice does not save for a capacitor, so every measure failed with "no such vector". A voltage across the 0.1 ohm ESR would sit below the solver's voltage tolerance at 8 nA, so each bench now returns the capacitor through a 0 V source (vsense) and measures its branch current.
+
+Divider row with no supply
+--------------------------
+
+The first CI run stopped with an error on divider_step_error, because its bench never uses the corner's vdd. The divider hangs from VOUT, which its bench holds at 1.8 V, so no VIN reaches it. The row now says so in its reason, and the bench still runs at every corner's process and temperature.
