@@ -116,3 +116,4 @@ C {iopin.sym} -300 -520 0 0 {name=p3 lab=ISB}
 C {iopin.sym} -300 -480 0 0 {name=p4 lab=IAO}
 C {iopin.sym} -300 -440 0 0 {name=p5 lab=IFS}
 C {iopin.sym} -300 -400 0 0 {name=p6 lab=IBL}
+C {opin.sym} -300 -360 0 0 {name=p7 lab=VN}
