@@ -15,7 +15,7 @@ vsense sense 0 0
 iload vout 0 {iload}
 
 * the macro, with the standby OTA fed from the break
-xbias vin 0 isb iao ifs ibl vn tnr_bias
+xbias vin 0 isb iao ifs ibl vn act tnr_bias
 xmode vin 0 state act actb tnr_mode
 xstandby_ota vin 0 vref fbo pgs isb actb tnr_standby_ota
 xstandby_pass vin vout pgs actb tnr_standby_pass

@@ -72,3 +72,23 @@ Divider row with no supply
 --------------------------
 
 The first CI run stopped with an error on divider_step_error, because its bench never uses the corner's vdd. The divider hangs from VOUT, which its bench holds at 1.8 V, so no VIN reaches it. The row now says so in its reason, and the bench still runs at every corner's process and temperature.
+
+Bias gate kicked by the switched outputs
+----------------------------------------
+
+The active OTA tail, follower sink and bleed mirrors (W = 166, 240 and 320 at L = 4) hung on VN, the master diode gate, behind series enables in their users. When an enable opened or closed, the drain of the large device moved between ground and its operating point, and its gate charge moved into VN. At code 16 and 0.1 uA, VN rose 126 mV when STATE rose and fell 113 mV when it fell. The reference voltage dipped to 38 percent after STATE fell, and the standby OTA tail stayed more than 10 percent from its current for 78 us (bias_kick at tt, schematic), just when the standby loop must pull VOUT up again. The large mirrors now have a gate line of their own, VA, set by a diode that a copy of the core current feeds in active mode only. A small copy of M1 with its enable in its source feeds a self-cascoded PMOS mirror of ratio 10, so VN carries only the core, the standby tail and that copy. After either edge the reference is back within 10 percent in 0.5 us, and the standby tail in 1.0 us, at every corner. The copy draws about 1 uA in active mode and nothing in standby. The active tail and follower sink reach 90 percent of their currents 6.6 us to 9.5 us after STATE rises, the longest at ss_cold. With the output gates off VN, the reference also starts faster on a 10 us ramp, in 10 us instead of 65 us at ss_cold (startup, schematic).
+
+Copy of the core current tracked the supply
+-------------------------------------------
+
+The first copy for the active gate line was a plain PMOS mirror, and the active outputs then rose 11.5 percent from 2.2 V to 4.0 V at tt instead of about 2 percent. A cascode biased from a second stacked diode starved at 2.2 V, where two PMOS source-gate drops left the copy in triode and the active tail fell to 0.12 uA at ss_cold. The mirror is now self-cascoded on both sides, with each cascode at a twentieth of its mirror device's density, so the diode side and the output side sit at equal drain voltages. The rise is now 5.9 percent, from the copy's NMOS, whose drain follows VIN. These figures come from block decks run by hand.
+
+Unequal widths in the gate-line mirror
+--------------------------------------
+
+A PMOS ratio written as W = 4 against W = 40 gave 8 times the current instead of 10, and the active outputs came out 23 percent low at tt. The output side is now ten instances of the diode-side device, and the VA diode is narrowed to W = 38 so that the outputs keep the currents they had when mirrored from VN. They now sit 5 to 9 percent below those currents at ss_cold and 3 to 6 percent above at ff_hot, because the copy's drain follows VIN.
+
+Faster wake against a larger kick
+---------------------------------
+
+Doubling the copy of M1 brought the active tail to 90 percent 1.5 us sooner at tt, but its switched leg then pulled the reference down to 47 percent for 1.1 us when STATE rose, against 65 percent for 0.4 us with the smaller copy. The smaller copy is kept, since the wake already fits inside the 20 us that the node waits before it loads the output.

@@ -1,5 +1,5 @@
 .subckt tnr_regulator VIN VSS VOUT VREF STATE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
-xbias VIN VSS ISB IAO IFS IBL VN tnr_bias
+xbias VIN VSS ISB IAO IFS IBL VN ACT tnr_bias
 xmode VIN VSS STATE ACT ACTB tnr_mode
 
 * standby regulator

@@ -4,116 +4,292 @@ K {}
 V {}
 S {}
 E {}
-T {pmos mirror at about 100 nA per square, so its source-gate drop leaves headroom at 2.2 V and ss_cold} 60 -720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -900 -600 0 1 {name=M8 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {short, so its gate adds
+little coupling from VIN
+to X} -780 -640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -900 -300 0 1 {name=M9[3:0] W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {four long devices in
+series, always on, hold
+the injection into VN to
+0.1 uA to 0.6 uA over
+the corners, so the
+start overshoots little} -780 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -500 -600 0 1 {name=M6 W=4 L=8 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {copy of M3 that lifts X
+once the core conducts} -380 -640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_05v0_nvt.sym} -540 -300 0 0 {name=M7 W=1 L=10 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_05v0_nvt spiceprefix=X}
+T {native at zero gate
+drive sinks 0.07 nA to
+3.4 nA over the corners,
+the only static current
+of the start-up} -420 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -620 -440 0 0 {name=C1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+T {holds X low while VIN
+ramps, against the
+coupling of M6 and M8,
+not a timing element} -780 -405 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -600 0 0 {name=M3 W=4 L=8 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 -630 0 0 {name=l1 lab=VIN}
-C {lab_pin.sym} -20 -600 0 0 {name=l2 lab=VP}
-C {lab_pin.sym} 20 -570 0 0 {name=l3 lab=VP}
-C {lab_pin.sym} 20 -600 0 0 {name=l4 lab=VIN}
-T {copy of M3, held at a fixed drain by M5} 360 -720 0 0 0.2 0.2 {}
+T {pmos mirror at about 100
+nA per square, so its
+source-gate drop leaves
+headroom at 2.2 V and
+ss_cold} 120 -640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -200 0 1 {name=M2[7:0] W=2 L=4 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {eight copies of M1, ln 8
+sets the drop across the
+resistor} 120 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -600 0 0 {name=M4 W=4 L=8 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 320 -630 0 0 {name=l5 lab=VIN}
-C {lab_pin.sym} 280 -600 0 0 {name=l6 lab=VP}
-C {lab_pin.sym} 320 -570 0 0 {name=l7 lab=VC}
-C {lab_pin.sym} 320 -600 0 0 {name=l8 lab=VIN}
-T {20 times the density of M4, so M4 keeps about 0.17 V across it at every supply, and L of 4 avoids the drain current that L of 2 adds at ff_hot} 360 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -300 0 0 {name=M5 W=40 L=4 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 320 -330 0 0 {name=l9 lab=VC}
-C {lab_pin.sym} 280 -300 0 0 {name=l10 lab=VP}
-C {lab_pin.sym} 320 -270 0 0 {name=l11 lab=VN}
-C {lab_pin.sym} 320 -300 0 0 {name=l12 lab=VIN}
-T {copy of M3 that lifts X once the core conducts} 660 -720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -600 0 0 {name=M6 W=4 L=8 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 620 -630 0 0 {name=l13 lab=VIN}
-C {lab_pin.sym} 580 -600 0 0 {name=l14 lab=VP}
-C {lab_pin.sym} 620 -570 0 0 {name=l15 lab=X}
-C {lab_pin.sym} 620 -600 0 0 {name=l16 lab=VIN}
-T {native at zero gate drive sinks 0.07 nA to 3.4 nA over the corners, the only static current of the start-up} 660 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_05v0_nvt.sym} 600 -300 0 0 {name=M7 W=1 L=10 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_05v0_nvt spiceprefix=X}
-C {lab_pin.sym} 620 -330 0 0 {name=l17 lab=X}
-C {lab_pin.sym} 580 -300 0 0 {name=l18 lab=VSS}
-C {lab_pin.sym} 620 -270 0 0 {name=l19 lab=VSS}
-C {lab_pin.sym} 620 -300 0 0 {name=l20 lab=VSS}
-T {holds X low while VIN ramps, against the coupling of M6 and M8, not a timing element} 660 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=C1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 600 -30 0 0 {name=l21 lab=X}
-C {lab_pin.sym} 600 30 0 0 {name=l22 lab=VSS}
-T {short, so its gate adds little coupling from VIN to X} 960 -720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 -600 0 0 {name=M8 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 920 -630 0 0 {name=l23 lab=VIN}
-C {lab_pin.sym} 880 -600 0 0 {name=l24 lab=X}
-C {lab_pin.sym} 920 -570 0 0 {name=l25 lab=VJ}
-C {lab_pin.sym} 920 -600 0 0 {name=l26 lab=VIN}
-T {four long devices in series, always on, hold the injection into VN to 0.1 uA to 0.6 uA over the corners, so the start overshoots little} 960 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 -300 0 0 {name=M9[3:0] W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 920 -330 0 0 {name=l27 lab=VJ,VL[3:1]}
-C {lab_pin.sym} 880 -300 0 0 {name=l28 lab=VSS}
-C {lab_pin.sym} 920 -270 0 0 {name=l29 lab=VL[3:1],VN}
-C {lab_pin.sym} 920 -300 0 0 {name=l30 lab=VIN}
-T {100 nA per square keeps the pair in weak inversion, and the master sets the density of every output} 60 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=M1 W=2 L=4 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l31 lab=VN}
-C {lab_pin.sym} -20 0 0 0 {name=l32 lab=VN}
-C {lab_pin.sym} 20 30 0 0 {name=l33 lab=VSS}
-C {lab_pin.sym} 20 0 0 0 {name=l34 lab=VSS}
-T {eight copies of M1, ln 8 sets the drop across the resistor} 360 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 0 0 0 {name=M2[7:0] W=2 L=4 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 320 -30 0 0 {name=l35 lab=VP}
-C {lab_pin.sym} 280 0 0 0 {name=l36 lab=VN}
-C {lab_pin.sym} 320 30 0 0 {name=l37 lab=VR}
-C {lab_pin.sym} 320 0 0 0 {name=l38 lab=VSS}
-T {16 segments of 100 um make 1.6 Mohm, about 47 nA in each branch at tt} 360 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 300 0 0 {name=R1[15:0] W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 300 270 0 0 {name=l39 lab=VR,RN[15:1]}
-C {lab_pin.sym} 300 330 0 0 {name=l40 lab=RN[15:1],VSS}
-C {lab_pin.sym} 280 300 0 0 {name=l41 lab=VSS}
-T {100 nA to the standby ota tail, sized against the 47 nA of M1 with the drain near 0.45 V} 60 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1000 0 0 {name=M10 W=4.3 L=4 nf=1 mult=1 ad=1.247 as=1.247 pd=9.18 ps=9.18 nrd=0.0674 nrs=0.0674 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 970 0 0 {name=l48 lab=ISB}
-C {lab_pin.sym} -20 1000 0 0 {name=l49 lab=VN}
-C {lab_pin.sym} 20 1030 0 0 {name=l50 lab=VSS}
-C {lab_pin.sym} 20 1000 0 0 {name=l51 lab=VSS}
-T {4 uA to the active ota tail, sized at tt with the drain near 0.45 V} 360 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 1000 0 0 {name=M11 W=166 L=4 nf=1 mult=1 ad=48.14 as=48.14 pd=332.58 ps=332.58 nrd=0.00175 nrs=0.00175 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 320 970 0 0 {name=l52 lab=IAO}
-C {lab_pin.sym} 280 1000 0 0 {name=l53 lab=VN}
-C {lab_pin.sym} 320 1030 0 0 {name=l54 lab=VSS}
-C {lab_pin.sym} 320 1000 0 0 {name=l55 lab=VSS}
-T {6 uA to the follower sink} 660 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 1000 0 0 {name=M12 W=240 L=4 nf=1 mult=1 ad=69.6 as=69.6 pd=480.58 ps=480.58 nrd=0.00121 nrs=0.00121 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 620 970 0 0 {name=l56 lab=IFS}
-C {lab_pin.sym} 580 1000 0 0 {name=l57 lab=VN}
-C {lab_pin.sym} 620 1030 0 0 {name=l58 lab=VSS}
-C {lab_pin.sym} 620 1000 0 0 {name=l59 lab=VSS}
-T {8 uA to the active bleed on VOUT} 960 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 1000 0 0 {name=M13 W=320 L=4 nf=1 mult=1 ad=92.8 as=92.8 pd=640.58 ps=640.58 nrd=0.000906 nrs=0.000906 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 920 970 0 0 {name=l60 lab=IBL}
-C {lab_pin.sym} 880 1000 0 0 {name=l61 lab=VN}
-C {lab_pin.sym} 920 1030 0 0 {name=l62 lab=VSS}
-C {lab_pin.sym} 920 1000 0 0 {name=l63 lab=VSS}
-T {estimated wire load} 1260 -720 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 -600 0 0 {name=C2 value=20f}
-C {lab_pin.sym} 1200 -630 0 0 {name=l64 lab=VN}
-C {lab_pin.sym} 1200 -570 0 0 {name=l65 lab=VSS}
-C {devices/capa.sym} 1200 -450 0 0 {name=C3 value=5f}
-C {lab_pin.sym} 1200 -480 0 0 {name=l66 lab=VP}
-C {lab_pin.sym} 1200 -420 0 0 {name=l67 lab=VIN}
-C {devices/capa.sym} 1200 -300 0 0 {name=C4 value=5f}
-C {lab_pin.sym} 1200 -330 0 0 {name=l68 lab=VR}
-C {lab_pin.sym} 1200 -270 0 0 {name=l69 lab=VSS}
-C {devices/capa.sym} 1200 -150 0 0 {name=C5 value=2f}
-C {lab_pin.sym} 1200 -180 0 0 {name=l70 lab=VC}
-C {lab_pin.sym} 1200 -120 0 0 {name=l71 lab=VSS}
-C {devices/capa.sym} 1200 0 0 0 {name=C6 value=2f}
-C {lab_pin.sym} 1200 -30 0 0 {name=l72 lab=VJ}
-C {lab_pin.sym} 1200 30 0 0 {name=l73 lab=VSS}
-C {devices/capa.sym} 1200 150 0 0 {name=C7 value=3f}
-C {lab_pin.sym} 1200 120 0 0 {name=l74 lab=X}
-C {lab_pin.sym} 1200 180 0 0 {name=l75 lab=VSS}
-C {iopin.sym} -300 -600 0 0 {name=p1 lab=VIN}
-C {iopin.sym} -300 -560 0 0 {name=p2 lab=VSS}
-C {iopin.sym} -300 -520 0 0 {name=p3 lab=ISB}
-C {iopin.sym} -300 -480 0 0 {name=p4 lab=IAO}
-C {iopin.sym} -300 -440 0 0 {name=p5 lab=IFS}
-C {iopin.sym} -300 -400 0 0 {name=p6 lab=IBL}
-C {opin.sym} -300 -360 0 0 {name=p7 lab=VN}
+T {copy of M3, held at a
+fixed drain by M5} 420 -640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -400 0 0 {name=M5 W=40 L=4 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {20 times the density of
+M4, so M4 keeps about
+0.17 V across it at
+every supply, and L of 4
+avoids the drain current
+that L of 2 adds at
+ff_hot} 120 -470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 -200 0 0 {name=M1 W=2 L=4 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {100 nA per square keeps
+the pair in weak
+inversion, and sets the
+density of M10, M14 and
+M18} 420 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -300 0 0 0 {name=R1[15:0] W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+T {16 segments of 100 um
+make 1.6 Mohm, about
+47 nA in each branch
+at tt} -170 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 -200 0 0 {name=M10 W=4.3 L=4 nf=1 mult=1 ad=1.247 as=1.247 pd=9.18 ps=9.18 nrd=0.067442 nrs=0.067442 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {100 nA to the standby
+ota tail, sized against
+the 47 nA of M1 with the
+drain near 0.45 V, on
+the core gate as its
+tail must follow VN} 720 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 -200 0 0 {name=M14 W=4 L=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {twice M1, about 95 nA
+into the copy, small so
+that its switched leg
+barely moves VN} 1020 -150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 0 0 0 {name=M15 W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {enable in the source, so
+the drain of M14 swings
+little when ACT changes} 1020 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 -600 0 0 {name=M16 W=1 L=8 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {dense, so its source-
+gate drop leaves room
+for M21 at 2.2 V} 1020 -640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 -400 0 0 {name=M21 W=10 L=4 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {density of M20, so M16
+and M17 see equal drain
+voltages and the copy
+ignores VIN} 1020 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 -600 0 0 {name=M17[9:0] W=1 L=8 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {ten copies of M16, about
+0.95 uA into the gate
+line} 1320 -640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 -400 0 0 {name=M20 W=100 L=4 nf=1 mult=1 ad=29 as=29 pd=200.58 ps=200.58 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {cascode at a twentieth
+of the density of M17,
+which then keeps a small
+drop at any VIN} 1320 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 -200 0 0 {name=M18 W=38 L=4 nf=1 mult=1 ad=11.02 as=11.02 pd=76.58 ps=76.58 nrd=0.007632 nrs=0.007632 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {diode of the active gate
+line at the density of
+M1, narrowed to 38 so
+that the outputs keep
+their currents at tt} 1320 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 -200 0 0 {name=M11 W=166 L=4 nf=1 mult=1 ad=48.14 as=48.14 pd=332.58 ps=332.58 nrd=0.001747 nrs=0.001747 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {4 uA to the active ota
+tail, sized at tt with
+the drain near 0.45 V} 1620 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 -200 0 0 {name=M12 W=240 L=4 nf=1 mult=1 ad=69.6 as=69.6 pd=480.58 ps=480.58 nrd=0.001208 nrs=0.001208 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {6 uA to the follower
+sink} 1920 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 -200 0 0 {name=M13 W=320 L=4 nf=1 mult=1 ad=92.8 as=92.8 pd=640.58 ps=640.58 nrd=0.000906 nrs=0.000906 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {8 uA to the active bleed
+on VOUT} 2220 -240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 -400 0 0 {name=l1 sig_type=std_logic lab=VIN}
+C {lab_pin.sym} 920 -400 0 0 {name=l2 sig_type=std_logic lab=VIN}
+C {lab_pin.sym} 1220 -400 0 0 {name=l3 sig_type=std_logic lab=VIN}
+C {lab_pin.sym} -140 -200 0 0 {name=l4 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1060 -200 0 0 {name=l5 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} -520 -540 0 0 {name=l6 sig_type=std_logic lab=X}
+C {lab_pin.sym} -920 -530 0 0 {name=l7 sig_type=std_logic lab=VJ}
+C {lab_pin.sym} -1040 -330 0 0 {name=l8 sig_type=std_logic lab=VJ,VL[3:1]}
+C {lab_pin.sym} -1040 -270 0 0 {name=l9 sig_type=std_logic lab=VL[3:1],VN}
+C {lab_pin.sym} -1040 -300 0 0 {name=l10 sig_type=std_logic lab=VIN}
+C {lab_wire.sym} -20 -550 0 0 {name=l11 sig_type=std_logic lab=VP}
+C {lab_wire.sym} 320 -500 0 0 {name=l12 sig_type=std_logic lab=VC}
+C {lab_wire.sym} 320 -340 0 0 {name=l13 sig_type=std_logic lab=VN}
+C {lab_wire.sym} -20 -140 0 0 {name=l14 sig_type=std_logic lab=VR}
+C {lab_pin.sym} -20 -60 0 0 {name=l15 sig_type=std_logic lab=VR}
+C {lab_pin.sym} -300 -30 0 0 {name=l16 sig_type=std_logic lab=VR,RN[15:1]}
+C {lab_pin.sym} -300 30 0 0 {name=l17 sig_type=std_logic lab=RN[15:1],VSS}
+C {lab_wire.sym} 920 -100 0 0 {name=l18 sig_type=std_logic lab=VS}
+C {lab_wire.sym} 920 -500 0 0 {name=l19 sig_type=std_logic lab=VE}
+C {lab_wire.sym} 920 -360 0 0 {name=l20 sig_type=std_logic lab=VQ}
+C {lab_wire.sym} 1220 -500 0 0 {name=l21 sig_type=std_logic lab=VD}
+C {lab_wire.sym} 1220 -340 0 0 {name=l22 sig_type=std_logic lab=VA}
+T {C2 to C9 are estimated wire load} -1000 260 0 0 0.2 0.2 {}
+C {devices/capa.sym} 500 -330 0 0 {name=C2 value=20f}
+C {lab_pin.sym} 500 -380 0 0 {name=l23 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} -200 -470 0 0 {name=C3 value=5f}
+C {lab_pin.sym} -200 -440 0 0 {name=l24 sig_type=std_logic lab=VIN}
+C {devices/capa.sym} 60 -70 0 0 {name=C4 value=5f}
+C {lab_pin.sym} 60 -40 0 0 {name=l25 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 420 -500 0 0 {name=C5 value=2f}
+C {lab_pin.sym} 420 -470 0 0 {name=l26 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} -1000 -500 0 0 {name=C6 value=2f}
+C {lab_pin.sym} -1000 -470 0 0 {name=l27 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} -750 -470 0 0 {name=C7 value=3f}
+C {lab_pin.sym} -750 -440 0 0 {name=l28 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 1650 -330 0 0 {name=C8 value=20f}
+C {lab_pin.sym} 1650 -380 0 0 {name=l29 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 1050 -310 0 0 {name=C9 value=5f}
+C {lab_pin.sym} 1050 -280 0 0 {name=l30 sig_type=std_logic lab=VSS}
+N -920 -630 -920 -600 {}
+N -920 -720 -920 -630 {}
+N -520 -630 -520 -600 {}
+N -520 -720 -520 -630 {}
+N 20 -630 20 -600 {}
+N 20 -720 20 -630 {}
+N 320 -630 320 -600 {}
+N 320 -720 320 -630 {}
+N 920 -630 920 -600 {}
+N 920 -720 920 -630 {}
+N 1220 -630 1220 -600 {}
+N 1220 -720 1220 -630 {}
+N -520 -300 -520 -270 {}
+N -520 -270 -520 200 {}
+N 320 -200 320 -170 {}
+N 320 -170 320 200 {}
+N 620 -200 620 -170 {}
+N 620 -170 620 200 {}
+N 920 0 920 30 {}
+N 920 30 920 200 {}
+N 1220 -200 1220 -170 {}
+N 1220 -170 1220 200 {}
+N 1520 -200 1520 -170 {}
+N 1520 -170 1520 200 {}
+N 1820 -200 1820 -170 {}
+N 1820 -170 1820 200 {}
+N 2120 -200 2120 -170 {}
+N 2120 -170 2120 200 {}
+N -140 -200 -20 -200 {}
+N 920 -200 1060 -200 {}
+N -560 -300 -560 200 {}
+N -880 -300 -880 200 {}
+N -620 -410 -620 200 {}
+N -320 0 -320 200 {}
+N -520 -570 -520 -540 {}
+N -520 -540 -520 -500 {}
+N -520 -500 -520 -330 {}
+N -620 -500 -520 -500 {}
+N -620 -500 -620 -470 {}
+N -750 -500 -620 -500 {}
+N -880 -500 -750 -500 {}
+N -880 -600 -880 -500 {}
+N -920 -570 -920 -530 {}
+N -1040 -330 -920 -330 {}
+N -1040 -270 -920 -270 {}
+N -1040 -300 -920 -300 {}
+N -20 -600 -20 -550 {}
+N -20 -550 -20 -500 {}
+N -20 -500 -20 -230 {}
+N 20 -570 20 -500 {}
+N -480 -600 -480 -500 {}
+N -480 -500 -200 -500 {}
+N -200 -500 -20 -500 {}
+N 20 -500 280 -500 {}
+N -20 -500 20 -500 {}
+N 280 -600 280 -500 {}
+N 280 -500 280 -400 {}
+N 320 -570 320 -530 {}
+N 320 -530 320 -500 {}
+N 320 -500 320 -430 {}
+N 320 -370 320 -340 {}
+N 320 -340 320 -300 {}
+N 320 -300 320 -260 {}
+N 320 -260 320 -230 {}
+N 280 -260 280 -200 {}
+N 280 -260 320 -260 {}
+N 20 -300 20 -200 {}
+N 20 -300 320 -300 {}
+N 320 -300 500 -300 {}
+N 500 -300 580 -300 {}
+N 580 -300 700 -300 {}
+N 700 -300 880 -300 {}
+N 580 -300 580 -200 {}
+N 880 -300 880 -200 {}
+N 700 -340 700 -300 {}
+N -20 -170 -20 -140 {}
+N -20 -140 -20 -100 {}
+N -20 -100 -20 -60 {}
+N 920 -170 920 -100 {}
+N 920 -100 920 -30 {}
+N 840 0 880 0 {}
+N 920 -570 920 -500 {}
+N 920 -500 920 -430 {}
+N 920 -370 920 -360 {}
+N 920 -360 920 -340 {}
+N 920 -340 920 -230 {}
+N 880 -600 880 -400 {}
+N 880 -400 880 -340 {}
+N 880 -340 920 -340 {}
+N 920 -340 1050 -340 {}
+N 1050 -340 1180 -340 {}
+N 1180 -400 1180 -340 {}
+N 1180 -600 1180 -400 {}
+N 1220 -570 1220 -500 {}
+N 1220 -500 1220 -430 {}
+N 1220 -370 1220 -340 {}
+N 1220 -340 1220 -300 {}
+N 1220 -300 1220 -260 {}
+N 1220 -260 1220 -230 {}
+N 1180 -260 1180 -200 {}
+N 1180 -260 1220 -260 {}
+N 1220 -300 1480 -300 {}
+N 1480 -300 1650 -300 {}
+N 1650 -300 1780 -300 {}
+N 1780 -300 2080 -300 {}
+N 1480 -300 1480 -200 {}
+N 1780 -300 1780 -200 {}
+N 2080 -300 2080 -200 {}
+N 620 -270 620 -230 {}
+N 1520 -270 1520 -230 {}
+N 1820 -270 1820 -230 {}
+N 2120 -270 2120 -230 {}
+N -1060 -720 -920 -720 {}
+N -920 -720 -520 -720 {}
+N -520 -720 20 -720 {}
+N 20 -720 320 -720 {}
+N 320 -720 920 -720 {}
+N 920 -720 1220 -720 {}
+N -1060 200 -880 200 {}
+N -880 200 -620 200 {}
+N -620 200 -560 200 {}
+N -560 200 -520 200 {}
+N -520 200 -320 200 {}
+N -320 200 320 200 {}
+N 320 200 620 200 {}
+N 620 200 920 200 {}
+N 920 200 1220 200 {}
+N 1220 200 1520 200 {}
+N 1520 200 1820 200 {}
+N 1820 200 2120 200 {}
+N 500 -380 500 -360 {}
+N -20 -100 60 -100 {}
+N 320 -530 420 -530 {}
+N -1000 -530 -920 -530 {}
+N 1650 -380 1650 -360 {}
+C {iopin.sym} -1060 -720 2 0 {name=p1 lab=VIN}
+C {iopin.sym} -1060 200 2 0 {name=p2 lab=VSS}
+C {iopin.sym} 620 -270 0 0 {name=p3 lab=ISB}
+C {iopin.sym} 1520 -270 0 0 {name=p4 lab=IAO}
+C {iopin.sym} 1820 -270 0 0 {name=p5 lab=IFS}
+C {iopin.sym} 2120 -270 0 0 {name=p6 lab=IBL}
+C {opin.sym} 700 -340 0 0 {name=p7 lab=VN}
+C {ipin.sym} 840 0 0 0 {name=p8 lab=ACT}
