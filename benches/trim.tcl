@@ -91,7 +91,7 @@ namespace eval bench {
     variable trim_vin 3.0
     variable trim_temp 27
     variable trim_load 5e-6
-    variable active_load 10e-6
+    variable light_load 0.1e-6
     variable high 1.8
 }
 
@@ -244,7 +244,7 @@ proc bench::run {} {
     variable channel
     variable trim_vin
     variable trim_temp
-    variable active_load
+    variable light_load
 
     set vdd [trim::number [setting SIGNOFF_VDD]]
     set temp [trim::number [setting SIGNOFF_TEMP]]
@@ -255,13 +255,15 @@ proc bench::run {} {
     foreach point [verification_points $vdd $temp $code] {
         lappend readings [measure $point]
     }
-    set active [measure [dict create active 1 vin $trim_vin temp $trim_temp load $active_load code $code]]
+    set light [dict create active 0 vin $trim_vin temp $trim_temp load $light_load code $code]
+    set standby [measure $light]
+    set active [measure [dict replace $light active 1]]
     session::finish $channel
     set channel {}
 
     puts [format "trimmed_error_mv = %.4f" [expr {[trim::worst_error $readings] * 1e3}]]
     puts "code = $code"
-    puts [format "active_level_mv = %.4f" [expr {($active - $trim::target) * 1e3}]]
+    puts [format "active_level_mv = %.4f" [expr {($active - $standby) * 1e3}]]
 }
 
 proc bench::main {{body run}} {

@@ -16,14 +16,15 @@ C {lab_pin.sym} 120 30 0 0 {name=l5 lab=OAS}
 C {lab_pin.sym} 80 60 0 0 {name=l6 lab=VREF}
 C {lab_pin.sym} 120 90 0 0 {name=l7 lab=TAIL}
 C {lab_pin.sym} 120 60 0 0 {name=l8 lab=VSS}
-T {mirror load, 50 um^2 each, saturation voltage near 0.09 V so OAS can rise to 0.2 V below VIN at no load with the OTA still in gain} -300 -160 0 0 0.2 0.2 {}
+T {mirror load, M3 50 um^2, saturation voltage near 0.09 V so OAS can rise to 0.2 V below VIN at no load with the OTA still in gain} -300 -160 0 0 0.2 0.2 {}
+T {M4 is 36/28 of M3, a designed offset of about -9 mV at FB that puts the light-load active level near 12 mV below the standby level over the corners} -300 -190 0 0 0.2 0.2 {}
 T {L of 1.8 um sets the OTA gain near 42 dB, so the crossover stays near 110 kHz with the OAS pole above four times it, and keeps off the 2 um model bin edge where impact ionisation jumps} -300 -130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -100 -60 0 0 {name=M3 W=28 L=1.8 nf=1 mult=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 nrd=0.0104 nrs=0.0104 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -80 -90 0 0 {name=l9 lab=VIN}
 C {lab_pin.sym} -120 -60 0 0 {name=l10 lab=MIR}
 C {lab_pin.sym} -80 -30 0 0 {name=l11 lab=MIR}
 C {lab_pin.sym} -80 -60 0 0 {name=l12 lab=VIN}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 -60 0 0 {name=M4 W=28 L=1.8 nf=1 mult=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 nrd=0.0104 nrs=0.0104 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 -60 0 0 {name=M4 W=36 L=1.8 nf=1 mult=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 nrd=0.00806 nrs=0.00806 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 120 -90 0 0 {name=l13 lab=VIN}
 C {lab_pin.sym} 80 -60 0 0 {name=l14 lab=MIR}
 C {lab_pin.sym} 120 -30 0 0 {name=l15 lab=OAS}
