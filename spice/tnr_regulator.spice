@@ -1,6 +1,6 @@
 .subckt tnr_regulator VIN VSS VOUT VREF STATE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 xbias VIN VSS ISB IAO IFS IBL VN tnr_bias
-xmode VIN VSS STATE ACT ACTB tnr_mode
+xmode VIN VSS STATE ACT ACTB VN tnr_mode
 
 * standby regulator
 xstandby_ota VIN VSS VREF FB PGS ISB ACTB tnr_standby_ota

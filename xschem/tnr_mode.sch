@@ -4,51 +4,176 @@ K {}
 V {}
 S {}
 E {}
-T {three 20 um pull-ups in series make one weak device, the only static current in active mode (0.9 uA at tt, 1.7 uA at ff and 4.0 V); it holds X at VIN from power-up, so the macro wakes in standby} -300 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -100 0 0 {name=M1[2:0] W=1 L=20 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 -130 0 0 {name=l1 lab=VIN,PULL1,PULL2}
-C {lab_pin.sym} -20 -100 0 0 {name=l2 lab=VSS}
-C {lab_pin.sym} 20 -70 0 0 {name=l3 lab=PULL1,PULL2,X}
-C {lab_pin.sym} 20 -100 0 0 {name=l4 lab=VIN}
-T {pull-down, overrides the pull-up many times over with STATE at 1.8 V at ss_cold} -300 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=M2 W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l5 lab=X}
-C {lab_pin.sym} -20 0 0 0 {name=l6 lab=STATE}
-C {lab_pin.sym} 20 30 0 0 {name=l7 lab=VSS}
-C {lab_pin.sym} 20 0 0 0 {name=l8 lab=VSS}
-T {VIN-domain inverters, small loads, so near-minimum devices} 200 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -60 0 0 {name=M3 W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 320 -90 0 0 {name=l9 lab=VIN}
-C {lab_pin.sym} 280 -60 0 0 {name=l10 lab=X}
-C {lab_pin.sym} 320 -30 0 0 {name=l11 lab=ACT}
-C {lab_pin.sym} 320 -60 0 0 {name=l12 lab=VIN}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 60 0 0 {name=M4 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 320 30 0 0 {name=l13 lab=ACT}
-C {lab_pin.sym} 280 60 0 0 {name=l14 lab=X}
-C {lab_pin.sym} 320 90 0 0 {name=l15 lab=VSS}
-C {lab_pin.sym} 320 60 0 0 {name=l16 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 -60 0 0 {name=M5 W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 520 -90 0 0 {name=l17 lab=VIN}
-C {lab_pin.sym} 480 -60 0 0 {name=l18 lab=ACT}
-C {lab_pin.sym} 520 -30 0 0 {name=l19 lab=ACTB}
-C {lab_pin.sym} 520 -60 0 0 {name=l20 lab=VIN}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 60 0 0 {name=M6 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 520 30 0 0 {name=l21 lab=ACTB}
-C {lab_pin.sym} 480 60 0 0 {name=l22 lab=ACT}
-C {lab_pin.sym} 520 90 0 0 {name=l23 lab=VSS}
-C {lab_pin.sym} 520 60 0 0 {name=l24 lab=VSS}
-T {estimated wire load} 700 -60 0 0 0.2 0.2 {}
-C {devices/capa.sym} 700 0 0 0 {name=C1 value=3f}
-C {lab_pin.sym} 700 -30 0 0 {name=l25 lab=X}
-C {lab_pin.sym} 700 30 0 0 {name=l26 lab=VSS}
-C {devices/capa.sym} 800 0 0 0 {name=C2 value=20f}
-C {lab_pin.sym} 800 -30 0 0 {name=l27 lab=ACT}
-C {lab_pin.sym} 800 30 0 0 {name=l28 lab=VSS}
-C {devices/capa.sym} 900 0 0 0 {name=C3 value=20f}
-C {lab_pin.sym} 900 -30 0 0 {name=l29 lab=ACTB}
-C {lab_pin.sym} 900 30 0 0 {name=l30 lab=VSS}
-C {iopin.sym} -400 -200 0 0 {name=p1 lab=VIN}
-C {iopin.sym} -400 -170 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -400 -140 0 0 {name=p3 lab=STATE}
-C {opin.sym} -400 -110 0 0 {name=p4 lab=ACT}
-C {opin.sym} -400 -80 0 0 {name=p5 lab=ACTB}
+C {iopin.sym} -600 -440 0 1 {name=p1 lab=VIN}
+C {iopin.sym} -600 300 0 1 {name=p2 lab=VSS}
+C {ipin.sym} -600 0 0 0 {name=p3 lab=STATE}
+C {opin.sym} 2180 -120 0 0 {name=p4 lab=ACT}
+C {opin.sym} 1600 -200 0 0 {name=p5 lab=ACTB}
+C {ipin.sym} -600 200 0 0 {name=p6 lab=VN}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -420 120 0 0 {name=M0 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} -440 120 0 0 {name=l7 lab=VN}
+N -400 120 -380 120 {lab=VSS}
+N -380 120 -380 150 {lab=VSS}
+N -380 150 -400 150 {lab=VSS}
+N -400 90 -400 0 {lab=STATE}
+N -400 150 -400 300 {lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -300 0 1 {name=M2 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -40 0 0 0 {name=M1 W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+N -600 0 -400 0 {lab=STATE}
+N -400 0 -60 0 {lab=STATE}
+N -20 0 0 0 {lab=VSS}
+N 0 0 0 30 {lab=VSS}
+N 0 30 -20 30 {lab=VSS}
+N -20 30 -20 300 {lab=VSS}
+N -20 -300 0 -300 {lab=VIN}
+N 0 -300 0 -330 {lab=VIN}
+N 0 -330 -20 -330 {lab=VIN}
+N -20 -330 -20 -440 {lab=VIN}
+N -20 -270 -20 -200 {lab=D}
+N -20 -200 -20 -30 {lab=D}
+N 20 -300 60 -300 {lab=D}
+N 60 -300 60 -200 {lab=D}
+N 60 -200 -20 -200 {lab=D}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 -300 0 0 {name=M3 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+N 60 -300 380 -300 {lab=D}
+N 420 -300 440 -300 {lab=VIN}
+N 440 -300 440 -330 {lab=VIN}
+N 440 -330 420 -330 {lab=VIN}
+N 420 -330 420 -440 {lab=VIN}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 120 0 0 {name=M4 W=0.42 L=8 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 380 120 0 0 {name=l37 lab=VN}
+N 420 120 440 120 {lab=VSS}
+N 440 120 440 150 {lab=VSS}
+N 440 150 420 150 {lab=VSS}
+N 420 150 420 300 {lab=VSS}
+N 420 -270 420 -120 {lab=X}
+N 420 -120 420 90 {lab=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 20 0 0 {name=M5 W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 160 0 0 {name=M6 W=4 L=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 600 20 0 0 {name=l46 lab=Y}
+C {lab_pin.sym} 600 160 0 0 {name=l47 lab=VN}
+N 640 20 680 20 {lab=VSS}
+N 680 20 680 300 {lab=VSS}
+N 640 160 660 160 {lab=VSS}
+N 660 160 660 190 {lab=VSS}
+N 660 190 640 190 {lab=VSS}
+N 640 50 640 130 {lab=H}
+N 640 190 640 300 {lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 820 120 0 0 {name=C1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+N 820 150 820 300 {lab=VSS}
+N 420 -120 640 -120 {lab=X}
+N 640 -120 640 -10 {lab=X}
+N 640 -120 820 -120 {lab=X}
+N 820 -120 820 90 {lab=X}
+N 820 -120 1000 -120 {lab=X}
+N 820 -120 820 -200 {lab=X}
+C {lab_pin.sym} 820 -200 0 1 {name=l63 lab=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 -300 0 0 {name=M12 W=0.42 L=8 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1040 120 0 0 {name=M11 W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+N 1060 -300 1080 -300 {lab=VIN}
+N 1080 -300 1080 -330 {lab=VIN}
+N 1080 -330 1060 -330 {lab=VIN}
+N 1060 -330 1060 -440 {lab=VIN}
+N 1060 120 1080 120 {lab=VSS}
+N 1080 120 1080 150 {lab=VSS}
+N 1080 150 1060 150 {lab=VSS}
+N 1060 150 1060 300 {lab=VSS}
+N 1020 -300 1000 -300 {lab=X}
+N 1000 -300 1000 -120 {lab=X}
+N 1000 -120 1000 120 {lab=X}
+N 1000 120 1020 120 {lab=X}
+N 1060 -270 1060 -120 {lab=Y}
+N 1060 -120 1060 90 {lab=Y}
+N 1060 -120 1120 -120 {lab=Y}
+C {lab_pin.sym} 1120 -120 0 1 {name=l81 lab=Y}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 -300 0 0 {name=M7 W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 120 0 0 {name=M8 W=0.42 L=4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 -300 0 0 {name=M9 W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 120 0 0 {name=M10 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+N 1420 -300 1440 -300 {lab=VIN}
+N 1440 -300 1440 -330 {lab=VIN}
+N 1440 -330 1420 -330 {lab=VIN}
+N 1420 -330 1420 -440 {lab=VIN}
+N 1820 -300 1840 -300 {lab=VIN}
+N 1840 -300 1840 -330 {lab=VIN}
+N 1840 -330 1820 -330 {lab=VIN}
+N 1820 -330 1820 -440 {lab=VIN}
+N 1420 120 1440 120 {lab=VSS}
+N 1440 120 1440 150 {lab=VSS}
+N 1440 150 1420 150 {lab=VSS}
+N 1420 150 1420 300 {lab=VSS}
+N 1820 120 1840 120 {lab=VSS}
+N 1840 120 1840 150 {lab=VSS}
+N 1840 150 1820 150 {lab=VSS}
+N 1820 150 1820 300 {lab=VSS}
+C {lab_pin.sym} 1300 -120 0 0 {name=l102 lab=X}
+N 1300 -120 1340 -120 {lab=X}
+N 1380 -300 1340 -300 {lab=X}
+N 1340 -300 1340 -120 {lab=X}
+N 1340 -120 1340 120 {lab=X}
+N 1340 120 1380 120 {lab=X}
+N 1420 -270 1420 -120 {lab=ACTB}
+N 1420 -120 1420 90 {lab=ACTB}
+C {devices/capa.sym} 1600 120 0 0 {name=C3 value=20f}
+N 1420 -120 1600 -120 {lab=ACTB}
+N 1600 -120 1600 90 {lab=ACTB}
+N 1600 -120 1740 -120 {lab=ACTB}
+N 1600 -120 1600 -200 {lab=ACTB}
+N 1600 150 1600 300 {lab=VSS}
+N 1780 -300 1740 -300 {lab=ACTB}
+N 1740 -300 1740 -120 {lab=ACTB}
+N 1740 -120 1740 120 {lab=ACTB}
+N 1740 120 1780 120 {lab=ACTB}
+N 1820 -270 1820 -120 {lab=ACT}
+N 1820 -120 1820 90 {lab=ACT}
+C {devices/capa.sym} 2000 120 0 0 {name=C2 value=20f}
+N 1820 -120 2000 -120 {lab=ACT}
+N 2000 -120 2000 90 {lab=ACT}
+N 2000 -120 2180 -120 {lab=ACT}
+N 2000 150 2000 300 {lab=VSS}
+N -600 200 -520 200 {lab=VN}
+C {lab_pin.sym} -520 200 0 1 {name=l128 lab=VN}
+N -600 -440 -20 -440 {lab=VIN}
+N -20 -440 420 -440 {lab=VIN}
+N 420 -440 1060 -440 {lab=VIN}
+N 1060 -440 1420 -440 {lab=VIN}
+N 1420 -440 1820 -440 {lab=VIN}
+N -600 300 -400 300 {lab=VSS}
+N -400 300 -20 300 {lab=VSS}
+N -20 300 420 300 {lab=VSS}
+N 420 300 640 300 {lab=VSS}
+N 640 300 680 300 {lab=VSS}
+N 680 300 820 300 {lab=VSS}
+N 820 300 1060 300 {lab=VSS}
+N 1060 300 1420 300 {lab=VSS}
+N 1420 300 1600 300 {lab=VSS}
+N 1600 300 1820 300 {lab=VSS}
+N 1820 300 2000 300 {lab=VSS}
+T {M0: mirror of the bias master at
+half its width, 21 nA at tt and
+30 nA at ff_hot, so a floating
+STATE reads low; it draws on
+the STATE driver, not on VIN} -600 360 0 0 0.2 0.2 {}
+T {M1: long and narrow, so the 5 nA
+and 99 nA thresholds of X sit
+about 0.3 V apart in its gate
+voltage; its 0.7 uA at STATE of
+1.8 V is the active current} -160 360 0 0 0.2 0.2 {}
+T {M2, M3: equal mirror from VIN,
+long to match at tens of nA; no
+current while STATE is low} -160 -640 0 0 0.2 0.2 {}
+T {M4: 5 nA, the only sink in active
+mode, sets the falling threshold} 300 360 0 0 0.2 0.2 {}
+T {M5, M6: 94 nA more in standby,
+which sets the rising threshold;
+M5 drops it as soon as Y falls} 560 520 0 0 0.2 0.2 {}
+T {C1: holds X low while
+VIN ramps before VN} 760 360 0 0 0.2 0.2 {}
+T {M11, M12: strong NMOS, weak PMOS,
+so Y falls at X near 0.8 V, before
+the drivers move, and X snaps} 960 360 0 0 0.2 0.2 {}
+T {M7, M8: weak NMOS, so ACTB
+stays at VIN until X passes
+1.1 V; M9, M10 make ACT;
+short, their loads are gates} 1340 360 0 0 0.2 0.2 {}
+T {C2, C3: estimated wire load} 1560 -640 0 0 0.2 0.2 {}

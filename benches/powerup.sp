@@ -1,0 +1,43 @@
+power-up from VIN with STATE driven low, tied to VOUT or floating
+* state_connection: 0 drives STATE low, 1 ties it to VOUT, 2 leaves the pin alone
+.param code=16 state_connection=0
+
+* board
+vsupply supply 0 pwl(0 0 100u {vdd})
+rsupply supply vin 0.2
+vreference reference 0 {vref}
+rreference reference vref 10k
+.param state_low = {state_connection == 0 ? 1 : 0}
+.param state_tied = {state_connection == 1 ? 1 : 0}
+* 1 kohm to ground, 1 kohm to VOUT, or no current at all
+bstate state 0 i = {state_low}*v(state)/1k + {state_tied}*(v(state) - v(vout))/1k
+.include trim_pins.spice
+cout vout esr 4.7u
+resr esr sense 0.1
+vsense sense 0 0
+
+* 0.1 uA once VIN is up, fading below 0.1 V so it cannot pull VOUT under ground
+bload vout 0 i = 0.1u * (time > 100u ? 1 : 0) * min(max(v(vout)/0.1, 0), 1)
+
+xdut vin 0 vout vref state trim0 trim1 trim2 trim3 trim4 tnr_regulator
+.include $ROOT/spice/tnr_regulator.spice
+
+.csparam connection = {state_connection}
+.save v(vout) v(state) v(xdut.act) v(xdut.xbias.vr) i(vsupply)
+
+.control
+tran 100n 40m 0 2u
+let reference = 1000*v(xdut.xbias.vr)
+meas tran reference_mv avg reference from=30m to=40m
+meas tran vout_v find v(vout) at=40m
+meas tran state_v find v(state) at=40m
+meas tran act_v find v(xdut.act) at=40m
+let supply_ma = -1000*i(vsupply)
+meas tran peak_supply_ma max supply_ma
+if reference_mv < 1
+  echo "Error: the current reference did not start"
+end
+let error_mv = 1000*abs(vout_v - 1.8)
+print connection error_mv peak_supply_ma
+.endc
+.end
