@@ -154,10 +154,10 @@ half its width, 21 nA at tt and
 30 nA at ff_hot, so a floating
 STATE reads low; it draws on
 the STATE driver, not on VIN} -600 360 0 0 0.2 0.2 {}
-T {M1: long and narrow, so the 5 nA
-and 99 nA thresholds of X sit
-about 0.3 V apart in its gate
-voltage; its 0.7 uA at STATE of
+T {M1: long and narrow, so its gate
+voltages at the 5 nA and 99 nA
+sink currents sit 0.23 V to 0.38 V
+apart; its 0.7 uA at STATE of
 1.8 V is the active current} -160 360 0 0 0.2 0.2 {}
 T {M2, M3: equal mirror from VIN,
 long to match at tens of nA; no
