@@ -7,7 +7,7 @@ xstandby_ota VIN VSS VREF FB PGS ISB ACTB tnr_standby_ota
 xstandby_pass VIN VOUT PGS ACTB tnr_standby_pass
 
 * active regulator
-xactive_ota VIN VSS VREF FB OAS IAO ACT tnr_active_ota
+xactive_ota VIN VSS VREF FB OAS IAO ACT ACTB tnr_active_ota
 xfollower VIN VSS OAS PGA VOUT IFS IBL ACT tnr_follower
 xactive_pass VIN VOUT PGA ACT tnr_active_pass
 

@@ -4,71 +4,128 @@ K {}
 V {}
 S {}
 E {}
-T {input pair, 50 um^2 each for 1.2 mV threshold sigma, weak inversion for the most gm from 2 uA} -300 100 0 0 0.2 0.2 {}
-T {FB on the diode side, so FB above VREF raises OAS and turns the pass device off} -300 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} -100 60 0 0 {name=M1 W=50 L=1 nf=1 mult=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} -80 30 0 0 {name=l1 lab=MIR}
-C {lab_pin.sym} -120 60 0 0 {name=l2 lab=FB}
-C {lab_pin.sym} -80 90 0 0 {name=l3 lab=TAIL}
-C {lab_pin.sym} -80 60 0 0 {name=l4 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 60 0 0 {name=M2 W=50 L=1 nf=1 mult=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 120 30 0 0 {name=l5 lab=OAS}
-C {lab_pin.sym} 80 60 0 0 {name=l6 lab=VREF}
-C {lab_pin.sym} 120 90 0 0 {name=l7 lab=TAIL}
-C {lab_pin.sym} 120 60 0 0 {name=l8 lab=VSS}
-T {mirror load, M3 50 um^2, saturation voltage near 0.09 V so OAS can rise to 0.2 V below VIN at no load with the OTA still in gain} -300 -160 0 0 0.2 0.2 {}
-T {M4 is 36/28 of M3, a designed offset of about -9 mV at FB that puts the light-load active level near 12 mV below the standby level over the corners} -300 -190 0 0 0.2 0.2 {}
-T {L of 1.8 um sets the OTA gain near 42 dB, so the crossover stays near 110 kHz with the OAS pole above four times it, and keeps off the 2 um model bin edge where impact ionisation jumps} -300 -130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -100 -60 0 0 {name=M3 W=28 L=1.8 nf=1 mult=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 nrd=0.0104 nrs=0.0104 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} -80 -90 0 0 {name=l9 lab=VIN}
-C {lab_pin.sym} -120 -60 0 0 {name=l10 lab=MIR}
-C {lab_pin.sym} -80 -30 0 0 {name=l11 lab=MIR}
-C {lab_pin.sym} -80 -60 0 0 {name=l12 lab=VIN}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 -60 0 0 {name=M4 W=36 L=1.8 nf=1 mult=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 nrd=0.00806 nrs=0.00806 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 120 -90 0 0 {name=l13 lab=VIN}
-C {lab_pin.sym} 80 -60 0 0 {name=l14 lab=MIR}
-C {lab_pin.sym} 120 -30 0 0 {name=l15 lab=OAS}
-C {lab_pin.sym} 120 -60 0 0 {name=l16 lab=VIN}
-T {tail enable, series with the bias sink so the bias gate stays charged in standby} -300 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 200 0 0 {name=M5 W=4 L=1 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 170 0 0 {name=l17 lab=TAIL}
-C {lab_pin.sym} -20 200 0 0 {name=l18 lab=ACT}
-C {lab_pin.sym} 20 230 0 0 {name=l19 lab=IAO}
-C {lab_pin.sym} 20 200 0 0 {name=l20 lab=VSS}
-T {output preset, holds OAS at VIN in standby, small so it adds little to OAS} 300 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -200 0 0 {name=M6 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 320 -230 0 0 {name=l21 lab=VIN}
-C {lab_pin.sym} 280 -200 0 0 {name=l22 lab=PRESET}
-C {lab_pin.sym} 320 -170 0 0 {name=l23 lab=OAS}
-C {lab_pin.sym} 320 -200 0 0 {name=l24 lab=VIN}
-T {preset release delay, a two-device transmission resistor and 0.45 pF hold OAS at VIN for about 1 us after ACT rises, so the mirror settles before OAS is free} 600 -330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -200 0 0 {name=M7[1:0] W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 620 -230 0 0 {name=l40 lab=ACT,DELAY}
-C {lab_pin.sym} 580 -200 0 0 {name=l41 lab=VSS}
-C {lab_pin.sym} 620 -170 0 0 {name=l42 lab=DELAY,PRESET}
-C {lab_pin.sym} 620 -200 0 0 {name=l43 lab=VIN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -200 0 0 {name=C4 W=15 L=15 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 700 -230 0 0 {name=l44 lab=PRESET}
-C {lab_pin.sym} 700 -170 0 0 {name=l45 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 -200 0 0 {name=M8[1:0] W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 820 -230 0 0 {name=l46 lab=ACT,DELAYN}
-C {lab_pin.sym} 780 -200 0 0 {name=l47 lab=VIN}
-C {lab_pin.sym} 820 -170 0 0 {name=l48 lab=DELAYN,PRESET}
-C {lab_pin.sym} 820 -200 0 0 {name=l49 lab=VSS}
-T {estimated wire load} 300 -60 0 0 0.2 0.2 {}
-C {devices/capa.sym} 300 0 0 0 {name=C1 value=5f}
-C {lab_pin.sym} 300 -30 0 0 {name=l25 lab=MIR}
-C {lab_pin.sym} 300 30 0 0 {name=l26 lab=VSS}
-C {devices/capa.sym} 400 0 0 0 {name=C2 value=5f}
-C {lab_pin.sym} 400 -30 0 0 {name=l27 lab=TAIL}
-C {lab_pin.sym} 400 30 0 0 {name=l28 lab=VSS}
-C {devices/capa.sym} 500 0 0 0 {name=C3 value=5f}
-C {lab_pin.sym} 500 -30 0 0 {name=l29 lab=OAS}
-C {lab_pin.sym} 500 30 0 0 {name=l30 lab=VSS}
-C {iopin.sym} -400 -200 0 0 {name=p1 lab=VIN}
-C {iopin.sym} -400 -170 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -400 -140 0 0 {name=p3 lab=VREF}
-C {ipin.sym} -400 -110 0 0 {name=p4 lab=FB}
-C {opin.sym} -400 -80 0 0 {name=p5 lab=OAS}
-C {iopin.sym} -400 -50 0 0 {name=p6 lab=IAO}
-C {ipin.sym} -400 -20 0 0 {name=p7 lab=ACT}
+C {iopin.sym} -700 -450 0 1 {name=p1 lab=VIN}
+C {iopin.sym} -700 250 0 1 {name=p2 lab=VSS}
+C {ipin.sym} 560 -150 0 1 {name=p3 lab=VREF}
+C {ipin.sym} -700 -150 0 0 {name=p4 lab=FB}
+C {opin.sym} 620 -250 0 0 {name=p5 lab=OAS}
+C {iopin.sym} 40 160 0 0 {name=p6 lab=IAO}
+C {ipin.sym} -700 60 0 0 {name=p7 lab=ACT}
+C {ipin.sym} 1060 -100 0 1 {name=p8 lab=ACTB}
+T {input pair, 50 um^2 each for 1.2 mV threshold
+sigma, weak inversion for the most gm from 2 uA} -650 -120 0 0 0.2 0.2 {}
+T {FB on the diode side, so FB above VREF raises
+OAS and turns the pass device off} -650 -75 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -300 -150 0 0 {name=M1 W=50 L=1 nf=1 mult=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 -150 0 1 {name=M2 W=50 L=1 nf=1 mult=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+N -700 -150 -320 -150 {lab=FB}
+N 560 -150 320 -150 {lab=VREF}
+N -280 -150 -160 -150 {lab=VSS}
+N 280 -150 160 -150 {lab=VSS}
+N -160 -150 -160 -100 {lab=VSS}
+N 160 -150 160 -100 {lab=VSS}
+N 160 -100 160 60 {lab=VSS}
+N -160 -100 -160 250 {lab=VSS}
+N 160 60 160 250 {lab=VSS}
+T {mirror load, M3 50 um^2, saturation voltage
+near 0.09 V so OAS can rise to 0.2 V below
+VIN at no load with the OTA still in gain} -660 -425 0 0 0.2 0.2 {}
+T {L of 1.8 um sets the OTA gain near 42 dB, so the crossover stays near 110 kHz
+with the OAS pole above four times it, and keeps off the 2 um model bin edge} -660 -560 0 0 0.2 0.2 {}
+T {M4 is 36/28 of M3, a designed offset of about -9 mV at FB
+that holds the light-load active level near 12 mV below the
+standby level over the corners} 120 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -260 -350 0 1 {name=M3 W=28 L=1.8 nf=1 mult=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 nrd=0.0104 nrs=0.0104 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 260 -350 0 0 {name=M4 W=36 L=1.8 nf=1 mult=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 nrd=0.00806 nrs=0.00806 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+N -280 -380 -280 -450 {lab=VIN}
+N 280 -380 280 -450 {lab=VIN}
+N -280 -350 -400 -350 {lab=VIN}
+N -400 -350 -400 -450 {lab=VIN}
+N 280 -350 400 -350 {lab=VIN}
+N 400 -350 400 -450 {lab=VIN}
+N -240 -350 -200 -350 {lab=MIR}
+N -200 -350 240 -350 {lab=MIR}
+N -200 -350 -200 -250 {lab=MIR}
+N -280 -250 -200 -250 {lab=MIR}
+N -200 -250 -100 -250 {lab=MIR}
+N -280 -320 -280 -250 {lab=MIR}
+N -280 -250 -280 -180 {lab=MIR}
+N 280 -320 280 -250 {lab=OAS}
+N 280 -250 280 -180 {lab=OAS}
+N 100 -250 280 -250 {lab=OAS}
+N 280 -250 560 -250 {lab=OAS}
+N 560 -250 620 -250 {lab=OAS}
+N -700 -450 -400 -450 {lab=VIN}
+N -400 -450 -280 -450 {lab=VIN}
+N -280 -450 280 -450 {lab=VIN}
+N 280 -450 400 -450 {lab=VIN}
+N 400 -450 540 -450 {lab=VIN}
+N 540 -450 560 -450 {lab=VIN}
+N 560 -450 900 -450 {lab=VIN}
+N 900 -450 940 -450 {lab=VIN}
+C {devices/capa.sym} -100 -220 0 0 {name=C1 value=5f}
+C {lab_wire.sym} -100 -250 0 0 {name=l1 lab=MIR}
+T {estimated wire load} -170 -300 0 0 0.2 0.2 {}
+N -100 -190 -100 -100 {lab=VSS}
+N -100 -100 -160 -100 {lab=VSS}
+C {devices/capa.sym} 100 -220 0 0 {name=C3 value=5f}
+T {estimated wire load} 60 -300 0 0 0.2 0.2 {}
+N 100 -190 100 -100 {lab=VSS}
+N 100 -100 160 -100 {lab=VSS}
+N -280 -120 -280 -60 {lab=TAIL}
+N 280 -120 280 -60 {lab=TAIL}
+N -280 -60 0 -60 {lab=TAIL}
+N 0 -60 240 -60 {lab=TAIL}
+N 240 -60 280 -60 {lab=TAIL}
+N 0 -60 0 30 {lab=TAIL}
+C {lab_wire.sym} 0 -60 0 0 {name=l2 lab=TAIL}
+C {devices/capa.sym} 240 10 0 0 {name=C2 value=5f}
+T {estimated wire load} 310 -5 0 0 0.2 0.2 {}
+N 240 -60 240 -20 {lab=TAIL}
+N 240 40 240 250 {lab=VSS}
+T {tail enable, series with the bias sink} -650 85 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -20 60 0 0 {name=M5 W=4 L=1 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+N -700 60 -40 60 {lab=ACT}
+N 0 90 0 160 {lab=IAO}
+N 0 160 40 160 {lab=IAO}
+N 0 60 160 60 {lab=VSS}
+N -700 250 -160 250 {lab=VSS}
+N -160 250 160 250 {lab=VSS}
+N 160 250 240 250 {lab=VSS}
+N 240 250 760 250 {lab=VSS}
+N 760 250 800 250 {lab=VSS}
+N 800 250 900 250 {lab=VSS}
+T {output preset, holds OAS at VIN in standby and
+through the wake, small so it adds little to OAS} 480 -540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 580 -350 0 1 {name=M6 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+N 560 -380 560 -450 {lab=VIN}
+N 560 -350 540 -350 {lab=VIN}
+N 540 -350 540 -450 {lab=VIN}
+N 560 -320 560 -250 {lab=OAS}
+N 600 -350 700 -350 {lab=PRESET}
+N 700 -350 700 -200 {lab=PRESET}
+N 700 -200 760 -200 {lab=PRESET}
+N 760 -200 900 -200 {lab=PRESET}
+C {lab_wire.sym} 830 -200 0 0 {name=l3 lab=PRESET}
+T {copy of M3 at 1/14 of its width, lifts PRESET
+and frees OAS only once the tail current flows,
+9 us to 11 us after ACT rises} 840 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 880 -350 0 0 {name=M7 W=2 L=1.8 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+N 900 -380 900 -450 {lab=VIN}
+N 900 -350 940 -350 {lab=VIN}
+N 940 -350 940 -450 {lab=VIN}
+N 860 -350 820 -350 {lab=MIR}
+C {lab_pin.sym} 820 -350 0 0 {name=l4 lab=MIR}
+N 900 -320 900 -200 {lab=PRESET}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 760 -150 0 0 {name=C4 W=15 L=15 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {0.45 pF sets the rise
+of PRESET} 600 -60 0 0 0.2 0.2 {}
+N 760 -200 760 -180 {lab=PRESET}
+N 760 -120 760 250 {lab=VSS}
+T {holds PRESET low in standby} 960 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 920 -100 0 1 {name=M8 W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+N 900 -130 900 -200 {lab=PRESET}
+N 900 -70 900 250 {lab=VSS}
+N 900 -100 800 -100 {lab=VSS}
+N 800 -100 800 250 {lab=VSS}
+N 940 -100 1060 -100 {lab=ACTB}
