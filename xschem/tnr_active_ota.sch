@@ -11,7 +11,7 @@ C {ipin.sym} -700 -150 0 0 {name=p4 lab=FB}
 C {opin.sym} 620 -250 0 0 {name=p5 lab=OAS}
 C {iopin.sym} 40 160 0 0 {name=p6 lab=IAO}
 C {ipin.sym} -700 60 0 0 {name=p7 lab=ACT}
-C {ipin.sym} 1060 -100 0 1 {name=p8 lab=ACTB}
+C {ipin.sym} 1160 -200 0 1 {name=p8 lab=READY}
 T {input pair, 50 um^2 each for 1.2 mV threshold
 sigma, weak inversion for the most gm from 2 uA} -650 -120 0 0 0.2 0.2 {}
 T {FB on the diode side, so FB above VREF raises
@@ -61,8 +61,7 @@ N -280 -450 280 -450 {lab=VIN}
 N 280 -450 400 -450 {lab=VIN}
 N 400 -450 540 -450 {lab=VIN}
 N 540 -450 560 -450 {lab=VIN}
-N 560 -450 900 -450 {lab=VIN}
-N 900 -450 940 -450 {lab=VIN}
+N 560 -450 860 -450 {lab=VIN}
 C {devices/capa.sym} -100 -220 0 0 {name=C1 value=5f}
 C {lab_wire.sym} -100 -250 0 0 {name=l1 lab=MIR}
 T {estimated wire load} -170 -300 0 0 0.2 0.2 {}
@@ -93,8 +92,7 @@ N -700 250 -160 250 {lab=VSS}
 N -160 250 160 250 {lab=VSS}
 N 160 250 240 250 {lab=VSS}
 N 240 250 760 250 {lab=VSS}
-N 760 250 800 250 {lab=VSS}
-N 800 250 900 250 {lab=VSS}
+N 760 250 860 250 {lab=VSS}
 T {output preset, holds OAS at VIN in standby and
 through the wake, small so it adds little to OAS} 480 -540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 580 -350 0 1 {name=M6 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -107,25 +105,45 @@ N 700 -350 700 -200 {lab=PRESET}
 N 700 -200 760 -200 {lab=PRESET}
 N 760 -200 900 -200 {lab=PRESET}
 C {lab_wire.sym} 830 -200 0 0 {name=l3 lab=PRESET}
-T {copy of M3 at 1/14 of its width, lifts PRESET
-and frees OAS only once the tail current flows,
-9 us to 11 us after ACT rises} 840 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 880 -350 0 0 {name=M7 W=2 L=1.8 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-N 900 -380 900 -450 {lab=VIN}
-N 900 -350 940 -350 {lab=VIN}
-N 940 -350 940 -450 {lab=VIN}
-N 860 -350 820 -350 {lab=MIR}
-C {lab_pin.sym} 820 -350 0 0 {name=l4 lab=MIR}
-N 900 -320 900 -200 {lab=PRESET}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 760 -150 0 0 {name=C4 W=15 L=15 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {0.45 pF sets the rise
-of PRESET} 600 -60 0 0 0.2 0.2 {}
+T {0.45 pF with the
+transmission resistor} 600 -60 0 0 0.2 0.2 {}
 N 760 -200 760 -180 {lab=PRESET}
 N 760 -120 760 250 {lab=VSS}
-T {holds PRESET low in standby} 960 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 920 -100 0 1 {name=M8 W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-N 900 -130 900 -200 {lab=PRESET}
-N 900 -70 900 250 {lab=VSS}
-N 900 -100 800 -100 {lab=VSS}
-N 800 -100 800 250 {lab=VSS}
-N 940 -100 1060 -100 {lab=ACTB}
+T {preset release, READY rises once the active bias
+line carries its current, and two long devices on
+each side with C4 hold OAS at VIN about 1 us more,
+so the mirror settles before OAS is free} 880 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 920 -390 0 1 {name=M7 W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 920 -290 0 1 {name=M8 W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+N 900 -360 900 -320 {lab=DELAY}
+C {lab_wire.sym} 900 -340 0 0 {name=l5 lab=DELAY}
+N 900 -260 900 -200 {lab=PRESET}
+N 900 -390 860 -390 {lab=VIN}
+N 860 -390 860 -450 {lab=VIN}
+N 900 -290 860 -290 {lab=VIN}
+N 860 -290 860 -390 {lab=VIN}
+N 940 -390 980 -390 {lab=VSS}
+C {lab_pin.sym} 980 -390 0 1 {name=l6 lab=VSS}
+N 940 -290 980 -290 {lab=VSS}
+C {lab_pin.sym} 980 -290 0 1 {name=l7 lab=VSS}
+N 900 -420 900 -440 {lab=READY}
+N 900 -440 1100 -440 {lab=READY}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 920 -130 0 1 {name=M9 W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 920 -30 0 1 {name=M10 W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+N 900 -200 900 -160 {lab=PRESET}
+N 900 -100 900 -60 {lab=DELAYN}
+C {lab_wire.sym} 900 -80 0 0 {name=l8 lab=DELAYN}
+N 900 -130 860 -130 {lab=VSS}
+N 860 -130 860 -30 {lab=VSS}
+N 900 -30 860 -30 {lab=VSS}
+N 860 -30 860 250 {lab=VSS}
+N 940 -130 980 -130 {lab=VIN}
+C {lab_pin.sym} 980 -130 0 1 {name=l9 lab=VIN}
+N 940 -30 980 -30 {lab=VIN}
+C {lab_pin.sym} 980 -30 0 1 {name=l10 lab=VIN}
+N 900 0 900 20 {lab=READY}
+N 900 20 1100 20 {lab=READY}
+N 1100 20 1100 -200 {lab=READY}
+N 1100 -200 1100 -440 {lab=READY}
+N 1100 -200 1160 -200 {lab=READY}

@@ -220,7 +220,8 @@ N 20 -300 20 -200 {}
 N 20 -300 320 -300 {}
 N 320 -300 500 -300 {}
 N 500 -300 580 -300 {}
-N 580 -300 700 -300 {}
+N 580 -300 640 -300 {}
+N 640 -300 700 -300 {}
 N 700 -300 880 -300 {}
 N 580 -300 580 -200 {}
 N 880 -300 880 -200 {}
@@ -268,6 +269,10 @@ N -520 -720 20 -720 {}
 N 20 -720 320 -720 {}
 N 320 -720 920 -720 {}
 N 920 -720 1220 -720 {}
+N 1220 -720 2360 -720 {}
+N 2360 -720 2400 -720 {}
+N 2400 -720 2520 -720 {}
+N 2520 -720 2560 -720 {}
 N -1060 200 -880 200 {}
 N -880 200 -620 200 {}
 N -620 200 -560 200 {}
@@ -280,6 +285,10 @@ N 920 200 1220 200 {}
 N 1220 200 1520 200 {}
 N 1520 200 1820 200 {}
 N 1820 200 2120 200 {}
+N 2120 200 2360 200 {}
+N 2360 200 2400 200 {}
+N 2400 200 2520 200 {}
+N 2520 200 2560 200 {}
 N 500 -380 500 -360 {}
 N -20 -100 60 -100 {}
 N 320 -530 420 -530 {}
@@ -293,3 +302,45 @@ C {iopin.sym} 1820 -270 0 0 {name=p5 lab=IFS}
 C {iopin.sym} 2120 -270 0 0 {name=p6 lab=IBL}
 C {opin.sym} 700 -340 0 0 {name=p7 lab=VN}
 C {ipin.sym} 840 0 0 0 {name=p8 lab=ACT}
+T {2 pF on the master gate, so the switched
+mirror outputs of the mode control and the
+active copy move VN by under 3 percent} 700 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 -450 0 0 {name=C10 W=32 L=32 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 640 -500 0 0 {name=l40 sig_type=std_logic lab=VSS}
+N 640 -500 640 -480 {}
+N 640 -420 640 -300 {}
+T {copy of M3, 47 nA against M23} 2160 -640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2340 -560 0 0 {name=M22 W=4 L=8 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2280 -560 0 0 {name=l41 sig_type=std_logic lab=VP}
+N 2280 -560 2320 -560 {}
+N 2360 -590 2360 -720 {}
+N 2360 -560 2400 -560 {}
+N 2400 -560 2400 -720 {}
+T {copy of M18 at 62 nA, so READY rises once
+the active gate line carries three quarters
+of its current} 2160 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2340 -300 0 0 {name=M23 W=2.5 L=4 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2280 -300 0 0 {name=l42 sig_type=std_logic lab=VA}
+N 2280 -300 2320 -300 {}
+N 2360 -530 2360 -430 {}
+N 2360 -430 2360 -330 {}
+N 2360 -270 2360 200 {}
+N 2360 -300 2400 -300 {}
+N 2400 -300 2400 200 {}
+C {lab_wire.sym} 2420 -430 0 0 {name=l43 sig_type=std_logic lab=RDYB}
+N 2360 -430 2480 -430 {}
+T {READY driver, its loads are gates} 2600 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2500 -480 0 0 {name=M24 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2500 -380 0 0 {name=M25 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+N 2480 -480 2480 -430 {}
+N 2480 -430 2480 -380 {}
+N 2520 -510 2520 -720 {}
+N 2520 -480 2560 -480 {}
+N 2560 -480 2560 -720 {}
+N 2520 -450 2520 -430 {}
+N 2520 -430 2520 -410 {}
+N 2520 -350 2520 200 {}
+N 2520 -380 2560 -380 {}
+N 2560 -380 2560 200 {}
+N 2520 -430 2640 -430 {}
+C {opin.sym} 2640 -430 0 0 {name=p9 lab=READY}
