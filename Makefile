@@ -3,8 +3,11 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/regulator.toml
+CROSSINGS := build/crossings
+CROSSINGS_CONFIG := benches/crossings.toml
+CROSSINGS_BENCHES := startup loop_standby regulation loop_active handover divider mode powerup wake
 
-.PHONY: all netlists test test-tcl signoff cycle clean
+.PHONY: all netlists test test-tcl signoff cycle crossings crossings-doc clean
 
 all: netlists
 
@@ -26,6 +29,18 @@ signoff: netlists
 
 cycle: netlists
 	signoff sim $(CONFIG) cycle --corner tt
+
+# signoff sim also fails on a missed limit, which is a result here, so the
+# table decides: it fails only where a bench gave no value
+crossings: netlists
+	rm -rf $(CROSSINGS)
+	mkdir -p $(CROSSINGS)
+	signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) -j 2 --out $(CROSSINGS)/runs > $(CROSSINGS)/sim.log 2>&1 || true
+	tclsh tcl/crossings.tcl $(CROSSINGS_CONFIG) $(CROSSINGS)/runs/spec/values.csv $(CROSSINGS) $(CONFIG) signoff/regulator.limits.toml \
+		|| { grep -E 'not measured|error|Error' $(CROSSINGS)/sim.log; exit 1; }
+
+crossings-doc:
+	tclsh tcl/crossings.tcl --document doc/crossings.rst $(CROSSINGS)/results.rst
 
 clean:
 	rm -rf build
