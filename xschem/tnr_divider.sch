@@ -12,7 +12,7 @@ C {ipin.sym} 560 100 0 0 {name=p5 lab=TRIM1}
 C {ipin.sym} 560 -100 0 0 {name=p6 lab=TRIM2}
 C {ipin.sym} 560 -300 0 0 {name=p7 lab=TRIM3}
 C {ipin.sym} 560 -500 0 0 {name=p8 lab=TRIM4}
-C {sky130_fd_pr/res_high_po.sym} 0 -500 0 0 {name=R4[15:0] W=0.35 L=17.88 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 -500 0 0 {name=R4[15:0] L=17.88 model=res_high_po_0p35 spiceprefix=X mult=1}
 T {16 units, next to VOUT so its
 switch source stays at VOUT} 140 -525 0 0 0.2 0.2 {}
 N 0 -530 0 -560 {lab=VOUT,SEG4[14:0]}
@@ -20,32 +20,32 @@ C {lab_pin.sym} 0 -560 2 0 {name=l1 lab=VOUT,SEG4[14:0]}
 N 0 -470 0 -440 {lab=SEG4[14:0],S4}
 C {lab_pin.sym} 0 -440 2 0 {name=l2 lab=SEG4[14:0],S4}
 N -20 -500 -220 -500 {lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 0 -300 0 0 {name=R3[7:0] W=0.35 L=17.88 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 -300 0 0 {name=R3[7:0] L=17.88 model=res_high_po_0p35 spiceprefix=X mult=1}
 T {8 units} 140 -325 0 0 0.2 0.2 {}
 N 0 -330 0 -360 {lab=S4,SEG3[6:0]}
 C {lab_pin.sym} 0 -360 2 0 {name=l3 lab=S4,SEG3[6:0]}
 N 0 -270 0 -240 {lab=SEG3[6:0],S3}
 C {lab_pin.sym} 0 -240 2 0 {name=l4 lab=SEG3[6:0],S3}
 N -20 -300 -220 -300 {lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 0 -100 0 0 {name=R2[3:0] W=0.35 L=17.88 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 -100 0 0 {name=R2[3:0] L=17.88 model=res_high_po_0p35 spiceprefix=X mult=1}
 T {4 units} 140 -125 0 0 0.2 0.2 {}
 N 0 -130 0 -160 {lab=S3,SEG2[2:0]}
 C {lab_pin.sym} 0 -160 2 0 {name=l5 lab=S3,SEG2[2:0]}
 N 0 -70 0 -40 {lab=SEG2[2:0],S2}
 C {lab_pin.sym} 0 -40 2 0 {name=l6 lab=SEG2[2:0],S2}
 N -20 -100 -220 -100 {lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 0 100 0 0 {name=R1[1:0] W=0.35 L=17.88 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 100 0 0 {name=R1[1:0] L=17.88 model=res_high_po_0p35 spiceprefix=X mult=1}
 T {2 units} 140 75 0 0 0.2 0.2 {}
 N 0 70 0 40 {lab=S2,SEG1}
 C {lab_pin.sym} 0 40 2 0 {name=l7 lab=S2,SEG1}
 N 0 130 0 160 {lab=SEG1,S1}
 C {lab_pin.sym} 0 160 2 0 {name=l8 lab=SEG1,S1}
 N -20 100 -220 100 {lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 0 300 0 0 {name=R0 W=0.35 L=17.88 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 300 0 0 {name=R0 L=17.88 model=res_high_po_0p35 spiceprefix=X mult=1}
 T {one unit of 18.75 kohm with its heads,
 the trim step of 3.75 mV} 140 275 0 0 0.2 0.2 {}
 N -20 300 -220 300 {lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 0 500 0 0 {name=RF[143:0] W=0.35 L=17.88 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 500 0 0 {name=RF[143:0] L=17.88 model=res_high_po_0p35 spiceprefix=X mult=1}
 T {144 fixed units, so code 16
 gives 1.8 V from 1.2 V} 140 475 0 0 0.2 0.2 {}
 N 0 470 0 440 {lab=S0,FIXED[142:0]}
@@ -53,7 +53,7 @@ C {lab_pin.sym} 0 440 2 0 {name=l9 lab=S0,FIXED[142:0]}
 N 0 530 0 560 {lab=FIXED[142:0],FB}
 C {lab_pin.sym} 0 560 2 0 {name=l10 lab=FIXED[142:0],FB}
 N -20 500 -220 500 {lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 0 700 0 0 {name=RB[319:0] W=0.35 L=17.88 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 700 0 0 {name=RB[319:0] L=17.88 model=res_high_po_0p35 spiceprefix=X mult=1}
 T {320 units, W of 0.35 um keeps the
 body capacitance and area small
 at 0.03 percent ratio spread} 140 675 0 0 0.2 0.2 {}
@@ -102,35 +102,23 @@ N 840 -500 840 -300 {lab=VOUT}
 N 840 -300 840 -100 {lab=VOUT}
 N 840 -100 840 100 {lab=VOUT}
 N 840 100 840 300 {lab=VOUT}
-T {estimated wire load
-of the switch taps} -420 -385 0 0 0.2 0.2 {}
 N 720 -400 -120 -400 {lab=S4}
 N -120 -400 -160 -400 {lab=S4}
 C {lab_pin.sym} -160 -400 0 0 {name=l13 lab=S4}
-C {devices/capa.sym} -120 -370 0 0 {name=C3[4] value=3f}
-N -120 -340 -220 -340 {lab=VSS}
 N 720 -200 -120 -200 {lab=S3}
 N -120 -200 -160 -200 {lab=S3}
 C {lab_pin.sym} -160 -200 0 0 {name=l14 lab=S3}
-C {devices/capa.sym} -120 -170 0 0 {name=C3[3] value=3f}
-N -120 -140 -220 -140 {lab=VSS}
 N 720 0 -120 0 {lab=S2}
 N -120 0 -160 0 {lab=S2}
 C {lab_pin.sym} -160 0 0 0 {name=l15 lab=S2}
-C {devices/capa.sym} -120 30 0 0 {name=C3[2] value=3f}
-N -120 60 -220 60 {lab=VSS}
 N 720 200 0 200 {lab=S1}
 N 0 200 -120 200 {lab=S1}
 N -120 200 -160 200 {lab=S1}
 C {lab_pin.sym} -160 200 0 0 {name=l16 lab=S1}
-C {devices/capa.sym} -120 230 0 0 {name=C3[1] value=3f}
-N -120 260 -220 260 {lab=VSS}
 N 720 400 0 400 {lab=S0}
 N 0 400 -120 400 {lab=S0}
 N -120 400 -160 400 {lab=S0}
 C {lab_pin.sym} -160 400 0 0 {name=l17 lab=S0}
-C {devices/capa.sym} -120 430 0 0 {name=C3[0] value=3f}
-N -120 460 -220 460 {lab=VSS}
 N -220 -500 -220 -340 {lab=VSS}
 N -220 -340 -220 -300 {lab=VSS}
 N -220 -300 -220 -140 {lab=VSS}
@@ -153,11 +141,6 @@ of its DC ratio up to 10 MHz, the bare
 divider falls 3 dB at 140 kHz} 1400 -20 0 0 0.2 0.2 {}
 N 1300 -30 1300 -700 {lab=VOUT}
 N 1300 30 1300 600 {lab=FB}
-C {devices/capa.sym} 1400 660 0 0 {name=C2 value=15f}
-T {estimated wire load, routes
-to both OTA inputs} 1470 645 0 0 0.2 0.2 {}
-N 1400 630 1400 600 {lab=FB}
-N 1400 690 1400 850 {lab=VSS}
 N -500 -700 720 -700 {lab=VOUT}
 N 720 -700 840 -700 {lab=VOUT}
 N 840 -700 1300 -700 {lab=VOUT}
