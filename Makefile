@@ -7,7 +7,7 @@ CROSSINGS := build/crossings
 CROSSINGS_CONFIG := benches/crossings.toml
 CROSSINGS_BENCHES := startup loop_standby regulation loop_active handover divider mode powerup wake
 
-.PHONY: all netlists test test-tcl signoff cycle crossings crossings-doc clean
+.PHONY: all netlists layout pictures test test-tcl signoff cycle crossings crossings-doc clean
 
 all: netlists
 
@@ -18,6 +18,26 @@ build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
 	@test -s $@
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := build/layout/tnr_divider.gds
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	@test -s $@
+
+.SECONDARY: build/layout/tnr_divider.png
+
+pictures: doc/tnr_divider_layout.png
+
+build/layout/%.png: build/layout/%.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@
+
+doc/%_layout.png: build/layout/%.png
+	cp $< $@
 
 test: test-tcl signoff
 
