@@ -10,7 +10,7 @@ C {ipin.sym} -600 0 0 0 {name=p3 lab=STATE}
 C {opin.sym} 2180 -120 0 0 {name=p4 lab=ACT}
 C {opin.sym} 1600 -200 0 0 {name=p5 lab=ACTB}
 C {ipin.sym} -600 200 0 0 {name=p6 lab=VN}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} -420 120 0 0 {name=M0 W=0.5 L=2 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -420 120 0 0 {name=M0 W=0.42 L=2.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -440 120 0 0 {name=l7 lab=VN}
 N -400 120 -380 120 {lab=VSS}
 N -380 120 -380 150 {lab=VSS}
@@ -40,7 +40,7 @@ N 420 -300 440 -300 {lab=VIN}
 N 440 -300 440 -330 {lab=VIN}
 N 440 -330 420 -330 {lab=VIN}
 N 420 -330 420 -440 {lab=VIN}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 120 0 0 {name=M4 W=0.42 L=8 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 120 0 0 {name=M4 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 380 120 0 0 {name=l37 lab=VN}
 N 420 120 440 120 {lab=VSS}
 N 440 120 440 150 {lab=VSS}
@@ -49,7 +49,7 @@ N 420 150 420 300 {lab=VSS}
 N 420 -270 420 -120 {lab=X}
 N 420 -120 420 90 {lab=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 20 0 0 {name=M5 W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 160 0 0 {name=M6 W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 160 0 0 {name=M6 W=3 L=1 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 600 20 0 0 {name=l46 lab=Y}
 C {lab_pin.sym} 600 160 0 0 {name=l47 lab=VN}
 N 640 20 680 20 {lab=VSS}
