@@ -44,8 +44,11 @@ test: test-tcl signoff
 test-tcl:
 	tclsh tests/all.tcl
 
-signoff: netlists
-	signoff run $(CONFIG)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# every configuration runs even when one fails, and the target fails after
+signoff: netlists layout
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 cycle: netlists
 	signoff sim $(CONFIG) cycle --corner tt
