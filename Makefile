@@ -50,8 +50,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: netlists layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-cycle: netlists
-	signoff sim $(CONFIG) cycle --corner tt
+# the deck describes each level it measured in its own log
+cycle: netlists layout
+	signoff sim $(CONFIG) cycle --corner tt --out build/cycle
+	@grep -E '^(standby|active|reference|worst) [^=]*:|^error_mv = ' build/cycle/spec/cycle/tt/run.log
 
 # signoff sim also fails on a missed limit, which is a result here, so the
 # table decides: it fails only where a bench gave no value
