@@ -85,7 +85,7 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 -400 0 0 {name=M21 W=10 L=4 nf=1 mult=1 
 T {density of M20, so M16
 and M17 see equal drain
 voltages and the copy
-ignores VIN} 1020 -440 0 0 0.2 0.2 {}
+ignores VIN} 1040 -480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 -600 0 0 {name=M17[9:0] W=1 L=8 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 T {ten copies of M16, about
 0.95 uA into the gate
@@ -94,7 +94,7 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 -400 0 0 {name=M20 W=100 L=4 nf=1 mult=
 T {cascode at a twentieth
 of the density of M17,
 which then keeps a small
-drop at any VIN} 1320 -440 0 0 0.2 0.2 {}
+drop at any VIN} 1340 -480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 -200 0 0 {name=M18 W=38 L=4 nf=1 mult=1 ad=11.02 as=11.02 pd=76.58 ps=76.58 nrd=0.007632 nrs=0.007632 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 T {diode of the active gate
 line at the density of
@@ -112,8 +112,10 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 -200 0 0 {name=M13 W=320 L=4 nf=1 mult=
 T {8 uA to the active bleed
 on VOUT} 2220 -240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 -400 0 0 {name=l1 sig_type=std_logic lab=VIN}
-C {lab_pin.sym} 920 -400 0 0 {name=l2 sig_type=std_logic lab=VIN}
-C {lab_pin.sym} 1220 -400 0 0 {name=l3 sig_type=std_logic lab=VIN}
+C {lab_pin.sym} 1000 -400 0 1 {name=l2 sig_type=std_logic lab=VIN}
+N 920 -400 1000 -400 {}
+C {lab_pin.sym} 1300 -400 0 1 {name=l3 sig_type=std_logic lab=VIN}
+N 1220 -400 1300 -400 {}
 C {lab_pin.sym} -140 -200 0 0 {name=l4 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1060 -200 0 0 {name=l5 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} -520 -540 0 0 {name=l6 sig_type=std_logic lab=X}
@@ -304,7 +306,7 @@ C {opin.sym} 700 -340 0 0 {name=p7 lab=VN}
 C {ipin.sym} 840 0 0 0 {name=p8 lab=ACT}
 T {2 pF on the master gate, so the switched
 mirror outputs of the mode control and the
-active copy move VN by under 3 percent} 700 -560 0 0 0.2 0.2 {}
+active copy move VN by under 3 percent} 460 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 640 -450 0 0 {name=C10 W=32 L=32 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 640 -500 0 0 {name=l40 sig_type=std_logic lab=VSS}
 N 640 -500 640 -480 {}
@@ -318,7 +320,7 @@ N 2360 -560 2400 -560 {}
 N 2400 -560 2400 -720 {}
 T {copy of M18 at 62 nA, so READY rises once
 the active gate line carries three quarters
-of its current} 2160 -200 0 0 0.2 0.2 {}
+of its current} 2600 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2340 -300 0 0 {name=M23 W=2.5 L=4 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2280 -300 0 0 {name=l42 sig_type=std_logic lab=VA}
 N 2280 -300 2320 -300 {}

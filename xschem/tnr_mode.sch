@@ -149,24 +149,26 @@ N 1060 300 1420 300 {lab=VSS}
 N 1420 300 1600 300 {lab=VSS}
 N 1600 300 1820 300 {lab=VSS}
 N 1820 300 2000 300 {lab=VSS}
-T {M0: mirror of the bias master at
-half its width, 21 nA at tt and
-30 nA at ff_hot, so a floating
-STATE reads low; it draws on
-the STATE driver, not on VIN} -600 360 0 0 0.2 0.2 {}
+T {M0: copy of the bias master,
+14 nA at ss_cold to 34 nA at
+ff_hot, so a floating STATE
+reads low; it draws on the
+STATE driver, not on VIN} -600 360 0 0 0.2 0.2 {}
 T {M1: long and narrow, so its gate
-voltages at the 5 nA and 99 nA
-sink currents sit 0.23 V to 0.38 V
+voltages at the two sink
+currents sit 0.35 V to 0.47 V
 apart; its 0.7 uA at STATE of
 1.8 V is the active current} -160 360 0 0 0.2 0.2 {}
 T {M2, M3: equal mirror from VIN,
 long to match at tens of nA; no
 current while STATE is low} -160 -640 0 0 0.2 0.2 {}
-T {M4: 5 nA, the only sink in active
-mode, sets the falling threshold} 300 360 0 0 0.2 0.2 {}
-T {M5, M6: 94 nA more in standby,
-which sets the rising threshold;
-M5 drops it as soon as Y falls} 560 520 0 0 0.2 0.2 {}
+T {M4: about 20 nA, the only sink in
+active mode, sets the falling threshold
+and pulls X down within 5 us} 300 360 0 0 0.2 0.2 {}
+T {M5, M6: about 0.3 uA more in standby,
+which sets the rising threshold; M5 drops
+it as soon as Y falls; M6 is small so its
+switching moves VN little} 560 520 0 0 0.2 0.2 {}
 T {C1: holds X low while
 VIN ramps before VN} 760 360 0 0 0.2 0.2 {}
 T {M11, M12: strong NMOS, weak PMOS,
