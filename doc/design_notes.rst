@@ -61,7 +61,7 @@ The first cycle bench expected regulation 6 ms after the supply ramp and saw 1.0
 Active OTA offset above its budget
 ----------------------------------
 
-A 30-sample mismatch run of the active OTA gave 2.9 mV of input-referred offset sigma against about 1.9 mV. The kit's threshold mismatch is per device, so a pair is 1.4 times worse, and the small saturation voltage that light load needs puts the load's gm at about 0.8 of the input pair's. Inputs of 80 um^2 and loads of 100 um^2 pulled the OAS pole down to 2.3 times the crossover. The level difference between the loops is therefore about 15.5 mV at 3 sigma against the 12 mV budget. The handover over 30 trimmed samples still falls at most 16.6 mV against 50 mV (handover_trimmed at tt, schematic), and the offset is left for the corner and mismatch closure.
+A 30-sample mismatch run of the active OTA gave 2.9 mV of input-referred offset sigma against about 1.9 mV. The kit's threshold mismatch is per device, so a pair is 1.4 times worse, and the small saturation voltage that light load needs puts the load's gm at about 0.8 of the input pair's. Inputs of 80 um^2 and loads of 100 um^2 pulled the OAS pole down to 2.3 times the crossover. The level difference between the loops is therefore about 15.5 mV at 3 sigma against the 12 mV budget. The handover over 30 trimmed samples still fell at most 16.6 mV against 50 mV (handover_trimmed at tt, schematic). The 12 mV budget no longer applies, because the active level is now set below the standby level on purpose and judged against a window (see Active level above the standby level).
 
 Capacitor current not saved
 ---------------------------
@@ -92,3 +92,28 @@ Faster wake against a larger kick
 ---------------------------------
 
 Doubling the copy of M1 brought the active tail to 90 percent 1.5 us sooner at tt, but its switched leg then pulled the reference down to 47 percent for 1.1 us when STATE rose, against 65 percent for 0.4 us with the smaller copy. The smaller copy is kept, since the wake already fits inside the 20 us that the node waits before it loads the output.
+
+Mode threshold as a regulation point
+------------------------------------
+
+With STATE tied to VOUT through 1 kohm and VIN ramped from 0 V in 100 us, VOUT parked at 0.856 V at tt and 0.812 V at ff_hot, drawing 105 uA and 241 uA. The single NMOS input of tnr_mode against a weak pull-up had no hysteresis, so its threshold became a regulation point with ACT and ACTB mid-rail, and both pass-gate pull-ups and the active preset were partly on. tnr_mode now compares the current of a long, narrow input device against sinks copied from the bias master, with a larger sink switched in while in standby, so the input snaps with 352 mV to 465 mV of hysteresis (mode bench, schematic). A first cut drove that switch from ACTB and still parked VOUT at 1.073 V at ff_hot, because ACTB had to fall about 0.7 V before the switch let go, which already turned the standby pass gate's pull-up partly on. A separate low-threshold inverter now drives the switch, and the ACTB driver has a high threshold, so X snaps before ACT or ACTB move. A copy of the bias master pulls STATE down with 14 nA to 34 nA, so a floating STATE reads low.
+
+Inrush when the regulator wakes itself
+--------------------------------------
+
+With STATE tied to VOUT, the active loop wakes with VOUT near the rising threshold of STATE and turns the wide pass device fully on to charge 4.7 uF. The peak supply current is 31 mA at ss_cold and 136 mA at ff_hot (powerup, schematic). No row limits it, and it is given in the datasheet as the inrush that such a node draws from its storage capacitor.
+
+Mode sinks kicking the bias master
+----------------------------------
+
+Once the large mirrors had left VN, the switched sinks of the new mode control were the largest devices still switching on it. The sink of W = 4 and L = 4 that sets the rising threshold moved VN 21 mV when STATE rose, and the reference stayed more than 10 percent from its current for 26 us at tt (bias_kick, schematic). The sinks were shrunk to W = 3 and L = 1 and smaller, and VN now carries a 2 pF MIM capacitor, so the reference stays within 3 percent after either edge. The sink that pulls X down in active mode carried only 5 nA, so at ss_cold ACTB rose about 20 us after STATE fell and the standby tail started late. That sink is now about 20 nA, and the tail is back within 10 percent 1.5 us to 4.5 us after STATE falls.
+
+Active level above the standby level
+------------------------------------
+
+At code 16 the active level at 0.1 uA sat 4.9 mV to 8.3 mV above the standby level over the corners and supplies, and a wake lifted VOUT by that much. The active OTA runs its output 0.22 V to 0.64 V below VIN at light load, where the mirror output device is near triode and passes less than its diode. The mirror output device is now 36/28 of the diode, which gives a designed offset of about -9 mV at FB. The active level at 0.1 uA then sits 8.3 mV to 14.3 mV below the standby level over the corners and supplies (block deck at code 16, schematic), and the trim bench's active level over 30 samples stays inside the window of 25 mV below the standby level.
+
+Preset released before the active tail flowed
+---------------------------------------------
+
+With the active bias on its own gate line, the active tail reaches its current 6.6 us to 9.5 us after STATE rises, but the OAS preset still let go after about 1 us. In one sample at tt the tail current then arrived with OAS free and the mirror diode still at VIN, so OAS fell to 1.3 V and VOUT rose 2.8 mV (wake_trimmed, schematic). A first fix released the preset from a copy of the mirror diode, but that copy carries no current while FB lies far below VREF, so in active mode with VOUT low the preset never let go and the operating point at 10 mA had VOUT near 0 V (regulation at ss_cold, 70 C and 2.2 V, error 3236 mV). The bias cell now gives a READY signal once the active gate line carries three quarters of its current, and the preset lets go about 1 us after READY. The release comes 8.8 us to 13 us after STATE rises, and the wake lifts VOUT by under 1 uV.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work, by reading and hand calculation from the kit's model cards. A second reading of the plan added the last two cases. Each case below is kept with its fix and with the bench or test that covers it. A case whose cover is not built yet is listed in signoff/pending.
+The plan was reviewed against the specification before design work, by reading and hand calculation from the kit's model cards, and a second reading of the plan added two cases. The first built circuit was then reviewed by simulation of its schematic netlists, and the changed plan once more by reading, which added the cases from power-up with STATE tied to VOUT onwards. Each case below is kept with its fix and with the bench or test that covers it. A case whose cover is not built yet is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +30,7 @@ The plan was reviewed against the specification before design work, by reading a
    * - The model and the transistors each pick their own code, and neighbouring picks differ by nearly a step, against a 3 mV agreement limit.
      - moderate
      - The model is compared at the code that the transistors picked, and its own pick is reported apart.
-     - The model bench, not built yet.
+     - The model bench, not built yet, listed in signoff/pending.
    * - The output only sources current, so after an overshoot VOUT decays for seconds and a transient Iq reads low. A long transient with no largest step also costs hours.
      - moderate
      - Transients other than cycle and startup start from a checked operating point, set their largest step, and fail where the capacitor current in their averaging window exceeds 8 nA.
@@ -38,7 +38,7 @@ The plan was reviewed against the specification before design work, by reading a
    * - A most significant trim segment of 8 units in place of 16 shifts the untrimmed output by 30 mV, which no longer breaks the 40 mV row, so that fault would not be caught.
      - moderate
      - The planted circuit fault is a tail-mirror ratio slip in tnr_bias instead.
-     - The fault entry, not built yet.
+     - The fault entry, not built yet, listed in signoff/pending.
    * - At ff_hot and no load in active mode, a bleed of only twice the pass current at OAS = VIN moves OAS about 30 mV below VIN, where a strong-inversion mirror load is in deep triode. VOUT then settles high, and after 100 ms of idle, 50 ms of standby and a 10 mA step it falls about 60 mV from its pre-step value.
      - serious
      - The bleed exceeds the pass current with OAS one mirror saturation voltage below VIN, and the active mirror load is sized for a small saturation voltage.
@@ -47,3 +47,39 @@ The plan was reviewed against the specification before design work, by reading a
      - serious
      - The start-up senses the reference's own state and works at any ramp rate.
      - Project rows startup_slow_ramp and startup_dip at every corner.
+   * - Power-up with STATE pulled to VOUT through 1 kohm and VIN ramped in 100 us: VOUT parks at 0.856 V at tt and 0.812 V at ff_hot, drawing 105 uA and 241 uA, because the input threshold of tnr_mode becomes a regulation point with ACT and ACTB mid-rail. ss_cold escapes into active mode with a 34 mA inrush.
+     - serious
+     - The STATE input has over 200 mV of hysteresis from switched current sinks, X snaps before ACT or ACTB move, so they are always at a rail, and a weak copy of the bias master pulls a floating STATE low.
+     - Project rows powerup_state_tied, powerup_state_floating, powerup_state_low (within 60 mV of 1.8 V 40 ms after the ramp starts, peak supply current printed), state_hysteresis (at least 200 mV) and state_pulldown (at most 50 nA), each at every corner.
+   * - When STATE rises at 0.1 uA, PGA dips to about 0.8 V and VOUT rises 8.6 mV at tt. The light-load active level sits above the standby level, so after a 20 us active period VOUT stays high for over 100 ms.
+     - serious
+     - The active OTA's mirror output device is 36/28 of its diode, a designed offset that puts the light-load active level 8 mV to 14 mV below the standby level at code 16. Its output preset is held until the bias cell's READY signal shows the active tail current, and about 1 us more.
+     - Project rows wake_rise, standby_after_short_active and standby_after_long_active at code 16 at every corner, their trimmed forms over 30 samples at tt, and active_level_window on the trim bench's 30 samples at every corner.
+   * - The switched mirror outputs kick the bias gate: VN jumps 106 mV to 126 mV when STATE rises, and when STATE falls the reference dips to 40 percent for up to 300 us.
+     - moderate
+     - The large active-mode mirrors have a gate line of their own fed by an enabled copy of the core current, the mode control's sinks on VN are small, and VN carries 2 pF. The reference now stays within 3 percent after either edge.
+     - Project rows bias_kick (reference back within 10 percent of its settled value, at most 20 us after either edge), bias_kick_standby_tail and bias_wake, at every corner.
+   * - The cycle bench's 0.1 uA current source pulls VOUT to about -0.4 V at VIN = 0, so its power-up starts from a negative output.
+     - moderate
+     - The cycle and power-up benches load VOUT through a source whose current fades to zero below 0.1 V.
+     - The cycle bench (function_typical).
+   * - Every leaf schematic is connected by labels alone, and text overlaps in tnr_active_ota and tnr_divider. The design notes put the level difference at 15.5 mV against its 12 mV budget while this table called the offset fixed.
+     - moderate
+     - Every sheet is wired, with labels only at ports and long runs, and no text over text or over a device. The netlists of the five sheets whose circuits did not change were compared once, with continuation lines joined and lines sorted, and are equal apart from order. The design notes now say how the level difference is handled.
+     - The one comparison of the netlists before and after, and renders of each sheet looked at by eye.
+   * - A window of the active level reaching 5 mV above the standby level breaks the 3 mV wake row, because the active loop lifts VOUT to its own level within the wake.
+     - serious
+     - The window's upper edge is the standby level itself.
+     - wake_rise at every corner and wake_rise_trimmed over 30 samples.
+   * - A 17 mV window is only 2.1 sigma of the level difference, so about 3 percent of samples fall outside it.
+     - serious
+     - The window runs from 25 mV below the standby level up to it, with the difference centred near -12 mV by the designed offset.
+     - active_level_window, handover_trimmed and the trimmed return rows over 30 samples.
+   * - After a 20 us active period VOUT has hardly moved, so a return row at that length never makes the standby loop pull up from below, where its pass device turns fully on and can overshoot.
+     - serious
+     - The return is also run after 30 ms of active mode at 0.1 uA, and the peak above the standby level over the next 100 ms is printed.
+     - standby_after_long_active and standby_after_long_active_trimmed (peak_long_mv printed).
+   * - Two bottom units for each top unit places only 160 of the 175 top units.
+     - minor
+     - Bottom and fixed top units are interdigitated 20 to 9, the 31 trim units sit symmetrically about the array's centre, and every row ends in a shorted dummy.
+     - LVS in the tnr_divider configuration, and divider_step_error on the extracted layout.
