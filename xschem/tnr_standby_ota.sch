@@ -21,10 +21,8 @@ N -700 -150 -320 -150 {lab=FB}
 N 700 -150 320 -150 {lab=VREF}
 N -280 -150 -160 -150 {lab=VSS}
 N 280 -150 160 -150 {lab=VSS}
-N -160 -150 -160 -100 {lab=VSS}
-N 160 -150 160 -100 {lab=VSS}
-N 160 -100 160 60 {lab=VSS}
-N -160 -100 -160 250 {lab=VSS}
+N -160 -150 -160 250 {lab=VSS}
+N 160 -150 160 60 {lab=VSS}
 N 160 60 160 250 {lab=VSS}
 T {mirror load, 50 um^2 each and strong
 inversion, so its mismatch adds little
@@ -41,37 +39,22 @@ N -240 -350 -200 -350 {lab=MIR}
 N -200 -350 240 -350 {lab=MIR}
 N -200 -350 -200 -250 {lab=MIR}
 N -280 -250 -200 -250 {lab=MIR}
-N -200 -250 -100 -250 {lab=MIR}
+C {lab_wire.sym} -240 -250 0 0 {name=l1 lab=MIR}
 N -280 -320 -280 -250 {lab=MIR}
 N -280 -250 -280 -180 {lab=MIR}
 N 280 -320 280 -250 {lab=PGS}
 N 280 -250 280 -180 {lab=PGS}
-N 100 -250 280 -250 {lab=PGS}
 N 280 -250 700 -250 {lab=PGS}
 N -700 -450 -400 -450 {lab=VIN}
 N -400 -450 -280 -450 {lab=VIN}
 N -280 -450 280 -450 {lab=VIN}
 N 280 -450 400 -450 {lab=VIN}
-C {devices/capa.sym} -100 -220 0 0 {name=C1 value=3f}
-C {lab_wire.sym} -100 -250 0 0 {name=l1 lab=MIR}
-T {estimated wire load} -170 -300 0 0 0.2 0.2 {}
-N -100 -190 -100 -100 {lab=VSS}
-N -100 -100 -160 -100 {lab=VSS}
-C {devices/capa.sym} 100 -220 0 0 {name=C3 value=5f}
-T {estimated wire load} 60 -300 0 0 0.2 0.2 {}
-N 100 -190 100 -100 {lab=VSS}
-N 100 -100 160 -100 {lab=VSS}
 N -280 -120 -280 -60 {lab=TAIL}
 N 280 -120 280 -60 {lab=TAIL}
 N -280 -60 0 -60 {lab=TAIL}
-N 0 -60 240 -60 {lab=TAIL}
-N 240 -60 280 -60 {lab=TAIL}
+N 0 -60 280 -60 {lab=TAIL}
 N 0 -60 0 30 {lab=TAIL}
 C {lab_wire.sym} 0 -60 0 0 {name=l2 lab=TAIL}
-C {devices/capa.sym} 240 10 0 0 {name=C2 value=3f}
-T {estimated wire load} 310 -5 0 0 0.2 0.2 {}
-N 240 -60 240 -20 {lab=TAIL}
-N 240 40 240 250 {lab=VSS}
 T {tail enable, series with the bias sink so the bias
 gate stays charged in active mode} -650 85 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -20 60 0 0 {name=M5 W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -81,4 +64,3 @@ N 0 160 40 160 {lab=ISB}
 N 0 60 160 60 {lab=VSS}
 N -700 250 -160 250 {lab=VSS}
 N -160 250 160 250 {lab=VSS}
-N 160 250 240 250 {lab=VSS}

@@ -1,0 +1,38 @@
+standby OTA input-referred offset, output held at its operating point
+
+* supply, reference and enable
+vsupply vin 0 {vdd}
+vreference vref 0 {vref}
+
+* bias stand-in, the 47 nA branch of tnr_bias into a copy of its standby tail mirror
+ibranch vin gate 47n
+xmaster gate gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+xsink sink gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=4 W=4.3 nf=1 ad=1.247 as=1.247 pd=9.18 ps=9.18 nrd=0.067442 nrs=0.067442 sa=0 sb=0 sd=0
+vtail isb sink 0
+
+xdut vin 0 vref fb pgs isb vin tnr_standby_ota
+
+* copy of the standby pass device as the load on PGS
+xpass out pgs vin vin sky130_fd_pr__pfet_g5v0d10v5 L=1 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0
+vout out 0 1.8
+
+* ideal servo on FB that holds PGS 1.1 V below VIN
+* bounded to 50 mV about VREF, since an unbounded one let one operating point run away
+bservo fb 0 v = v(vref) + 0.05*tanh(200*(v(vin) - 1.1 - v(pgs)))
+
+.control
+set num_threads=1
+op
+let tail_na = 1e9*i(vtail)
+let pgs_drop_v = v(vin) - v(pgs)
+let offset_mv = 1000*(v(fb) - v(vref))
+print tail_na pgs_drop_v
+if tail_na < 50 or tail_na > 200
+  echo "Error: the tail current is $&tail_na nA, not near 100 nA"
+end
+if abs(pgs_drop_v - 1.1) > 0.005
+  echo "Error: the servo did not hold PGS at its operating point"
+end
+print offset_mv
+.endc
+.end

@@ -1,0 +1,191 @@
+set output build/layout/tnr_standby_ota.gds
+if {[info exists ::env(LAYOUT_GDS)]} {set output $::env(LAYOUT_GDS)}
+
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# metal around each cut, widened sideways where the rules ask for more on one side
+proc via {types x y {size 0.4}} {
+    set h [expr {$size / 2.0}]
+    set pads {via1 {metal1 0.06 0 metal2 0.06 0} via2 {metal2 0.09 0 metal3 0.05 0.05}}
+    foreach type $types {
+        foreach {layer dx dy} [dict get $pads $type] {
+            rect $layer [expr {$x - $h - $dx}] [expr {$y - $h - $dy}] [expr {$x + $h + $dx}] [expr {$y + $h + $dy}]
+        }
+        rect $type [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    }
+}
+
+# a device cell made once by the kit's generator, then placed by its origin
+proc device {kind args} {
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__${kind} unit_$kind {*}$args guard 0 topc 1 botc 0
+    set cell [instance list celldef unit_$kind]
+    select cell unit_$kind
+    delete
+    return $cell
+}
+
+proc place {cell name orientation x y} {
+    box 0 0 0 0
+    getcell $cell $orientation child 0 0 parent ${x}um ${y}um
+    identify $name
+}
+
+# tap ring of width 0.45 um around the box x1 y1 x2 y2, metal1 on top
+proc ring {x1 y1 x2 y2 diffusion contact} {
+    set w 0.45
+    set c 0.14
+    foreach {a b c2 d} [list \
+            [expr {$x1 - $w}] [expr {$y1 - $w}] [expr {$x2 + $w}] $y1 \
+            [expr {$x1 - $w}] $y2 [expr {$x2 + $w}] [expr {$y2 + $w}] \
+            [expr {$x1 - $w}] $y1 $x1 $y2 \
+            $x2 $y1 [expr {$x2 + $w}] $y2] {
+        foreach layer [list $diffusion locali metal1] {rect $layer $a $b $c2 $d}
+    }
+    foreach {a b c2 d} [list \
+            [expr {$x1 - $w + $c}] [expr {$y1 - $w + $c}] [expr {$x2 + $w - $c}] [expr {$y1 - $c}] \
+            [expr {$x1 - $w + $c}] [expr {$y2 + $c}] [expr {$x2 + $w - $c}] [expr {$y2 + $w - $c}] \
+            [expr {$x1 - $w + $c}] [expr {$y1 - $w + $c}] [expr {$x1 - $c}] [expr {$y2 + $w - $c}] \
+            [expr {$x2 + $c}] [expr {$y1 - $w + $c}] [expr {$x2 + $w - $c}] [expr {$y2 + $w - $c}]] {
+        rect $contact $a $b $c2 $d
+        rect viali $a $b $c2 $d
+    }
+}
+
+proc pin {name layer x1 y1 x2 y2 index} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+    port make $index
+}
+
+load tnr_standby_ota
+snap internal
+
+set pair [device nfet_g5v0d10v5 w 6.25 l 2 nf 1]
+set load [device pfet_g5v0d10v5 w 2.5 l 20 nf 1]
+set enable [device nfet_g5v0d10v5 w 2 l 1 nf 1]
+
+# input pair, ABBA over BAAB, a dummy at each row end
+# A is M1 (gate FB, drain MIR), B is M2 (gate VREF, drain PGS)
+set pitch 3.2
+set rows {0 {D A B B A D} 10 {D B A A B D}}
+set track(TAIL) -2.3
+set track(MIR) -0.7
+set track(PGS) 0.9
+set gate(FB) 4.0
+set gate(VREF) 4.9
+set xfirst [expr {$pitch - 1.3}]
+set xlast [expr {4 * $pitch + 1.3}]
+set finger 0
+foreach {y order} $rows {
+    set i 0
+    foreach role $order {
+        set x [expr {$i * $pitch}]
+        place $pair finger_$finger 0 $x $y
+        incr finger
+        switch $role {
+            D {
+                set left [expr {$i == 0 ? -2.3 : $x - 1.26}]
+                set right [expr {$i == 0 ? $x + 1.26 : 18.3}]
+                rect metal1 $left [expr {$y + 2.9}] $right [expr {$y + 3.36}]
+            }
+            A - B {
+                set drain [expr {$role eq "A" ? "MIR" : "PGS"}]
+                set input [expr {$role eq "A" ? "FB" : "VREF"}]
+                via via1 [expr {$x - 1.145}] [expr {$y + $track(TAIL)}] 0.26
+                via via1 [expr {$x + 1.145}] [expr {$y + $track($drain)}] 0.26
+                rect metal1 [expr {$x - 0.13}] [expr {$y + 3.2}] [expr {$x + 0.13}] [expr {$y + $gate($input) + 0.25}]
+                via via1 $x [expr {$y + $gate($input)}] 0.26
+            }
+        }
+        incr i
+    }
+    foreach net {TAIL MIR PGS} {
+        rect metal2 $xfirst [expr {$y + $track($net) - 0.25}] $xlast [expr {$y + $track($net) + 0.25}]
+    }
+    foreach net {FB VREF} {
+        rect metal2 $xfirst [expr {$y + $gate($net) - 0.25}] $xlast [expr {$y + $gate($net) + 0.25}]
+    }
+}
+
+# tail enable, drain on TAIL, source on ISB
+set x5 7.355
+set y5 -6.5
+place $enable tail_enable 0 $x5 $y5
+via {via1 via2} 8.0 [expr {$y5 - 0.155}]
+via {via1 via2} 6.71 [expr {$y5 - 0.155}]
+via via1 $x5 [expr {$y5 + 1.12}] 0.26
+rect metal2 4.6 [expr {$y5 + 0.92}] [expr {$x5 + 0.2}] [expr {$y5 + 1.32}]
+via via2 4.8 [expr {$y5 + 1.12}]
+
+# mirror load and its dummies, turned so that the long gates run upwards
+set yp 30.57
+set loads {2.6 D 6.2 M3 9.8 M4 13.4 D}
+set i 0
+foreach {x role} $loads {
+    place $load load_$i 90 $x $yp
+    incr i
+    rect metal1 [expr {$x - 1.0}] [expr {$yp + 10.1}] [expr {$x + 0.6}] [expr {$yp + 10.9}]
+    switch $role {
+        D {
+            rect metal1 [expr {$x + 1.0}] [expr {$yp + 9.8}] [expr {$x + 1.505}] [expr {$yp + 10.26}]
+            rect metal1 [expr {$x + 1.0}] [expr {$yp - 10.26}] [expr {$x + 1.505}] [expr {$yp - 9.8}]
+            rect metal1 [expr {$x - 1.0}] 19.18 [expr {$x + 0.6}] [expr {$yp - 10.1}]
+        }
+        M3 {
+            rect metal1 [expr {$x + 1.0}] [expr {$yp - 10.26}] [expr {$x + 1.505}] [expr {$yp - 9.8}]
+            via via1 [expr {$x + 1.39}] $yp 0.26
+        }
+        M4 {
+            via via1 [expr {$x + 1.39}] $yp 0.26
+        }
+    }
+}
+rect metal2 7.4 [expr {$yp - 0.25}] 11.4 [expr {$yp + 0.25}]
+rect metal1 -0.1 [expr {$yp + 10.7}] 16.1 [expr {$yp + 11.2}]
+via {via1 via2} 6.02 [expr {$yp - 10.145}]
+via {via1 via2} 9.62 [expr {$yp - 10.145}]
+
+# vertical nets on metal3
+rect metal3 3.0 -10.0 3.4 [expr {10 + $gate(FB) + 0.2}]
+rect metal3 12.6 -10.0 13.0 [expr {10 + $gate(VREF) + 0.2}]
+rect metal3 4.6 -10.0 5.0 [expr {$y5 + 1.32}]
+rect metal3 6.51 -10.0 6.91 [expr {$y5 + 0.05}]
+rect metal3 7.8 [expr {$y5 - 0.355}] 8.2 [expr {10 + $track(TAIL) + 0.2}]
+rect metal3 5.82 [expr {$track(MIR) - 0.2}] 6.22 [expr {$yp - 9.945}]
+rect metal3 9.42 [expr {$track(PGS) - 0.2}] 9.82 43.1
+foreach y {0 10} {
+    via via2 3.2 [expr {$y + $gate(FB)}]
+    via via2 12.8 [expr {$y + $gate(VREF)}]
+    via via2 8.0 [expr {$y + $track(TAIL)}]
+    via via2 6.02 [expr {$y + $track(MIR)}]
+    via via2 9.62 [expr {$y + $track(PGS)}]
+}
+
+# guard rings, and the well of the mirror
+ring -2.2 -9.0 18.2 16.0 mvpsd mvpsc
+rect nwell -0.78 18.5 16.78 43.08
+ring 0.0 19.28 16.0 42.3 mvnsd mvnsc
+
+pin VIN metal1 -0.45 30.0 0.0 31.0 1
+pin VSS metal1 -2.65 3.0 -2.2 4.0 2
+pin VREF metal3 12.6 -10.0 13.0 -9.6 3
+pin FB metal3 3.0 -10.0 3.4 -9.6 4
+pin PGS metal3 9.42 42.7 9.82 43.1 5
+pin ISB metal3 6.51 -10.0 6.91 -9.6 6
+pin ACTB metal3 4.6 -10.0 5.0 -9.6 7
+
+select top cell
+drc check
+drc catchup
+set errors [drc list count total]
+puts "drc errors: $errors"
+if {$errors > 0} {
+    foreach {why boxes} [drc listall why] {puts "  $why: [llength $boxes]"}
+}
+file mkdir [file dirname $output]
+gds write $output
+quit -noprompt
