@@ -3,11 +3,12 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/regulator.toml
-MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
+CROSSINGS := build/crossings
+CROSSINGS_CONFIG := benches/crossings.toml
+CROSSINGS_BENCHES := startup loop_standby regulation loop_active handover divider mode powerup wake
 
-.SECONDARY: build/layout/tnr_standby_ota.png
-.PHONY: all netlists layout pictures test test-tcl signoff cycle clean
+.PHONY: all netlists layout pictures test test-tcl signoff cycle crossings crossings-doc clean
 
 all: netlists
 
@@ -19,14 +20,19 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
 	@test -s $@
 
-layout: build/layout/tnr_standby_ota.gds
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := build/layout/tnr_divider.gds build/layout/tnr_standby_ota.gds
+
+layout: $(LAYOUTS)
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
-	magic -dnull -noconsole -rcfile $(MAGICRC) $<
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	@test -s $@
 
-pictures: doc/tnr_standby_ota_layout.png
+.SECONDARY: build/layout/tnr_divider.png build/layout/tnr_standby_ota.png
+
+pictures: doc/tnr_divider_layout.png doc/tnr_standby_ota_layout.png
 
 build/layout/%.png: build/layout/%.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@
@@ -39,11 +45,26 @@ test: test-tcl signoff
 test-tcl:
 	tclsh tests/all.tcl
 
-signoff: netlists
-	signoff run $(CONFIG)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# every configuration runs even when one fails, and the target fails after
+signoff: netlists layout
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 cycle: netlists
 	signoff sim $(CONFIG) cycle --corner tt
+
+# signoff sim also fails on a missed limit, which is a result here, so the
+# table decides: it fails only where a bench gave no value
+crossings: netlists
+	rm -rf $(CROSSINGS)
+	mkdir -p $(CROSSINGS)
+	signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) -j 2 --out $(CROSSINGS)/runs > $(CROSSINGS)/sim.log 2>&1 || true
+	tclsh tcl/crossings.tcl $(CROSSINGS_CONFIG) $(CROSSINGS)/runs/spec/values.csv $(CROSSINGS) $(CONFIG) signoff/regulator.limits.toml \
+		|| { grep -E 'not measured|error|Error' $(CROSSINGS)/sim.log; exit 1; }
+
+crossings-doc:
+	tclsh tcl/crossings.tcl --document doc/crossings.rst $(CROSSINGS)/results.rst
 
 clean:
 	rm -rf build
