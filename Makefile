@@ -3,6 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/regulator.toml
+PYTHON_EXE ?= python3
 CROSSINGS := build/crossings
 CROSSINGS_CONFIG := benches/crossings.toml
 CROSSINGS_BENCHES := startup loop_standby regulation loop_active handover divider mode powerup wake
@@ -20,7 +21,7 @@ build/netlist/%.spice: xschem/%.sch
 	@test -s $@
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := build/layout/tnr_divider.gds
+LAYOUTS := build/layout/tnr_divider.gds build/layout/tnr_standby_ota.gds
 
 layout: $(LAYOUTS)
 
@@ -29,9 +30,9 @@ build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	@test -s $@
 
-.SECONDARY: build/layout/tnr_divider.png
+.SECONDARY: build/layout/tnr_divider.png build/layout/tnr_standby_ota.png
 
-pictures: doc/tnr_divider_layout.png
+pictures: doc/tnr_divider_layout.png doc/tnr_standby_ota_layout.png
 
 build/layout/%.png: build/layout/%.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@
