@@ -61,11 +61,13 @@ T {16 segments of 100 um
 make 1.6 Mohm, about
 47 nA in each branch
 at tt} -170 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 -200 0 0 {name=M10 W=4.3 L=4 nf=1 mult=1 ad=1.247 as=1.247 pd=9.18 ps=9.18 nrd=0.067442 nrs=0.067442 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-T {100 nA to the standby
-ota tail, sized against
-the 47 nA of M1 with the
-drain near 0.45 V, on
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 -200 0 0 {name=M10 W=12.9 L=4 nf=1 mult=1 ad=3.741 as=3.741 pd=26.38 ps=26.38 nrd=0.02248 nrs=0.02248 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {300 nA to the standby
+ota tail, which puts its
+output pole above twice
+the loop crossover at
+50 uA; sized against the
+47 nA of M1, on
 the core gate as its
 tail must follow VN} 720 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 -200 0 0 {name=M14 W=4 L=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -318,10 +320,11 @@ N 2280 -560 2320 -560 {}
 N 2360 -590 2360 -720 {}
 N 2360 -560 2400 -560 {}
 N 2400 -560 2400 -720 {}
-T {copy of M18 at 62 nA, so READY rises once
-the active gate line carries three quarters
-of its current} 2600 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2340 -300 0 0 {name=M23 W=2.5 L=4 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {copy of M18 at 125 nA, so READY rises once
+the active gate line carries about 40 percent
+of its current, with room for the mismatch
+of the copies} 2600 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2340 -300 0 0 {name=M23 W=5 L=4 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2280 -300 0 0 {name=l42 sig_type=std_logic lab=VA}
 N 2280 -300 2320 -300 {}
 N 2360 -530 2360 -430 {}
