@@ -65,7 +65,7 @@ end
 
 * a reference that never started, or a measure that failed, fails the limit
 let settle = 1e6
-if tlow > 0 & thigh > -1 & iref > 30n & iref < 300n
+if tlow > 0 & thigh > -1 & iref > 100n & iref < 1u
   let tlast = tlow
   if thigh > tlow
     let tlast = thigh

@@ -72,7 +72,7 @@ let rampstart = -1
 meas tran rampstart when i(vrampisb)=$&half cross=1
 let slow = 1e6
 let startv = -1
-if rampexit > 0 & ramphigh > -1 & rampstart > 0 & rampfinal > 30n & rampfinal < 300n
+if rampexit > 0 & ramphigh > -1 & rampstart > 0 & rampfinal > 100n & rampfinal < 1u
   let tlast = rampexit
   if ramphigh > rampexit
     let tlast = ramphigh
@@ -98,7 +98,7 @@ end
 let dip = 1e6
 let dipchange = abs(dipbefore - dipfinal)/dipfinal
 let dipdepth = dipfloor/dipfinal
-if dipexit > 0 & diphigh > -1 & dipchange < 0.1 & dipdepth < 0.1 & dipfinal > 30n & dipfinal < 300n
+if dipexit > 0 & diphigh > -1 & dipchange < 0.1 & dipdepth < 0.1 & dipfinal > 100n & dipfinal < 1u
   let tlast = dipexit
   if diphigh > dipexit
     let tlast = diphigh
