@@ -111,9 +111,44 @@ Once the large mirrors had left VN, the switched sinks of the new mode control w
 Active level above the standby level
 ------------------------------------
 
-At code 16 the active level at 0.1 uA sat 4.9 mV to 8.3 mV above the standby level over the corners and supplies, and a wake lifted VOUT by that much. The active OTA runs its output 0.22 V to 0.64 V below VIN at light load, where the mirror output device is near triode and passes less than its diode. The mirror output device is now 36/28 of the diode, which gives a designed offset of about -9 mV at FB. The active level at 0.1 uA then sits 8.3 mV to 14.3 mV below the standby level over the corners and supplies (block deck at code 16, schematic), and the trim bench's active level over 30 samples stays inside the window of 25 mV below the standby level.
+At code 16 the active level at 0.1 uA sat 4.9 mV to 8.3 mV above the standby level over the corners and supplies, and a wake lifted VOUT by that much. The active OTA runs its output 0.22 V to 0.64 V below VIN at light load, where the mirror output device is near triode and passes less than its diode. The mirror output device is now 36/28 of the diode, which gives a designed offset of about -9 mV at FB. The active level at 0.1 uA then sits 8.3 mV to 14.3 mV below the standby level over the corners and supplies (block deck at code 16, schematic), and the trim bench's active level over 30 trimmed samples at tt lies 4.0 mV to 20.3 mV below the trimmed standby level (trim, extracted standby OTA and divider, other cells from their schematics).
 
 Preset released before the active tail flowed
 ---------------------------------------------
 
-With the active bias on its own gate line, the active tail reaches its current 6.6 us to 9.5 us after STATE rises, but the OAS preset still let go after about 1 us. In one sample at tt the tail current then arrived with OAS free and the mirror diode still at VIN, so OAS fell to 1.3 V and VOUT rose 2.8 mV (wake_trimmed, schematic). A first fix released the preset from a copy of the mirror diode, but that copy carries no current while FB lies far below VREF, so in active mode with VOUT low the preset never let go and the operating point at 10 mA had VOUT near 0 V (regulation at ss_cold, 70 C and 2.2 V, error 3236 mV). The bias cell now gives a READY signal once the active gate line carries three quarters of its current, and the preset lets go about 1 us after READY. The release comes 8.8 us to 13 us after STATE rises, and the wake lifts VOUT by under 1 uV.
+With the active bias on its own gate line, the active tail reaches its current 6.6 us to 9.5 us after STATE rises, but the OAS preset still let go after about 1 us. In one sample at tt the tail current then arrived with OAS free and the mirror diode still at VIN, so OAS fell to 1.3 V and VOUT rose 2.8 mV (wake_trimmed, schematic). A first fix released the preset from a copy of the mirror diode, but that copy carries no current while FB lies far below VREF, so in active mode with VOUT low the preset never let go and the operating point at 10 mA had VOUT near 0 V (regulation at ss_cold, 70 C and 2.2 V, error 3236 mV). The bias cell now gives a READY signal once the active gate line carries three quarters of its current, and the preset lets go about 1 us after READY. The release comes 8.8 us to 13 us after STATE rises, and the wake lifts VOUT by at most 0.021 mV over 30 trimmed samples at tt (wake_trimmed, extracted standby OTA and divider, other cells from their schematics). READY first rose when the copy on the active gate line passed 47 nA of its 62 nA, and in 3 of 30 samples at tt the mismatch of the copies kept it below, so the preset never let go and the active level read -1802 mV (trim, schematic). The copy now carries 125 nA against the same 47 nA.
+
+Standby OTA offset above its budget
+-----------------------------------
+
+The first drawn standby OTA, with an input pair of W = 25 and L = 2 and single loads of W = 2.5 and L = 20, had an input-referred offset of -6.37 mV at 3 sigma of 30 samples on the extracted layout and -7.40 mV on the schematic at tt, against the 5.7 mV that the architecture's 8.5 mV of output offset allows (standby_ota_offset). The loads sat at only about 0.16 V of overdrive, so their gm was 0.59 of the input device's and their mismatch added about 1.4 mV to the pair's 1.6 mV, and the models stop at L = 20 um. The pair is now W = 50 and each load is two L = 20 devices in series, which gives -2.95 mV to +4.24 mV at 3 sigma on the layout at tt.
+
+Standby phase margin with the series loads
+------------------------------------------
+
+The series loads raised the OTA's output resistance, which raised the loop crossover at 50 uA from 2.5 kHz to 3.1 kHz and brought the PGS pole down to about the crossover. The phase margin at ff_hot and 50 uA fell from 67.3 degrees to 46.5 degrees on the schematic, and to 40.2 degrees with the drawn OTA, whose PGS wiring adds 25.6 fF (loop_standby). The standby tail is now 300 nA instead of 100 nA, which moves the PGS pole up with the current while the OTA's gain stays about the same. The margin with the drawn OTA is now 53.0 degrees at ff_hot and 50 uA, and standby Iq at tt and 4.0 V rose from 0.40 uA to 0.62 uA against 0.8 uA (loop_standby and iq_standby, extracted standby OTA and divider).
+
+Start-up bench window for the standby tail
+------------------------------------------
+
+With the standby tail at 300 nA, the start-up benches reported a reference that never started, because their sanity window for the settled standby tail current stopped at 300 nA. The window is now 100 nA to 1 uA.
+
+Via enclosures in the drawn OTA
+-------------------------------
+
+The first drawing of the standby OTA had 227 DRC errors in Magic's full rules, all via enclosures, because Magic's via1 and via2 boxes leave less metal than the rules ask on one side. Each via is now drawn with metal pads widened sideways, by 0.06 um on both metals for via1 and by 0.09 um on metal2 with 0.05 um of metal3 all round for via2.
+
+Offset bench servo that ran away
+--------------------------------
+
+The first offset bench set FB to VREF plus 1000 times the error of PGS from its target, and at ff_hot sample 5 the operating point settled with PGS 0.12 V below VIN and FB about 984 V below VREF. The bench's own check caught it as a failed run. The servo is now bounded to 50 mV around VREF through a tanh, and every sample reaches its operating point.
+
+Metal2 spacing near the lowest trim switch
+------------------------------------------
+
+The first divider layout had seven metal2 spacing errors in Magic and two in KLayout, where the VOUT tie of the switch well ran 0.1 um from the drain bar of bit 4. The tie now runs just inside the top of the well, clear of every bar.
+
+Transients slowed by the extracted divider
+------------------------------------------
+
+With the drawn divider in place, the wake bench took 236 s at tt instead of 45 s on the schematic. The extraction adds about 2000 coupling capacitors between the 500 nodes of the resistor array, so each solver iteration costs about five times as much, while the number of time points stayed the same, most of them set by the largest step of 5 us. The wake benches now set their largest step to 20 us, still far below the standby loop's fastest period, and the trimmed wake bench runs its long active period 2.5 ms after the short one, without the 100 ms windows for the peak that the bench at code 16 prints.

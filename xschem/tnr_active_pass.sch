@@ -40,3 +40,4 @@ N 20 -400 140 -400 {lab=VIN}
 N 140 -400 460 -400 {lab=VIN}
 N 460 -400 780 -400 {lab=VIN}
 N 780 -400 900 -400 {lab=VIN}
+T {first wired form typed by xschem/wired_sheets.py, edited by hand since} -400 -20 0 0 0.2 0.2 {}

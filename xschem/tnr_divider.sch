@@ -146,3 +146,4 @@ N 720 -700 840 -700 {lab=VOUT}
 N 840 -700 1300 -700 {lab=VOUT}
 N -500 850 -220 850 {lab=VSS}
 N -220 850 1400 850 {lab=VSS}
+T {first wired form typed by xschem/wired_sheets.py, edited by hand since} -500 930 0 0 0.2 0.2 {}

@@ -50,3 +50,4 @@ N 620 0 740 0 {lab=VSS}
 N 740 0 740 250 {lab=VSS}
 N -400 250 140 250 {lab=VSS}
 N 140 250 740 250 {lab=VSS}
+T {first wired form typed by xschem/wired_sheets.py, edited by hand since} -400 330 0 0 0.2 0.2 {}

@@ -76,3 +76,4 @@ N 0 160 40 160 {lab=ISB}
 N 0 60 160 60 {lab=VSS}
 N -700 250 -160 250 {lab=VSS}
 N -160 250 160 250 {lab=VSS}
+T {first wired form typed by xschem/wired_sheets.py, edited by hand since} -700 330 0 0 0.2 0.2 {}
