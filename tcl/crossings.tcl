@@ -17,6 +17,18 @@ proc crossings::number {text} {
 
 # toml values
 
+# the separator after an array item or inline table entry
+proc crossings::after_item {text closer what} {
+    set text [string trimleft $text]
+    if {[string index $text 0] eq ","} {
+        return [string trimleft [string range $text 1 end]]
+    }
+    if {[string index $text 0] ne $closer} {
+        error "bad $what near: $text"
+    }
+    return $text
+}
+
 # Reads one value of the few forms that the configurations use on a single
 # line (string, number, boolean, array, inline table) and returns it with the
 # rest of the text. Strings come back as they are, arrays as lists and inline
@@ -36,12 +48,7 @@ proc crossings::parse_value {text} {
             while {[string index $text 0] ne "\]"} {
                 lassign [parse_value $text] item text
                 lappend items $item
-                set text [string trimleft $text]
-                if {[string index $text 0] eq ","} {
-                    set text [string trimleft [string range $text 1 end]]
-                } elseif {[string index $text 0] ne "\]"} {
-                    error "bad array near: $text"
-                }
+                set text [crossings::after_item $text "\]" array]
             }
             return [list $items [string range $text 1 end]]
         }
@@ -54,12 +61,7 @@ proc crossings::parse_value {text} {
                 }
                 lassign [parse_value $text] item text
                 dict set table $key $item
-                set text [string trimleft $text]
-                if {[string index $text 0] eq ","} {
-                    set text [string trimleft [string range $text 1 end]]
-                } elseif {[string index $text 0] ne "\}"} {
-                    error "bad inline table near: $text"
-                }
+                set text [crossings::after_item $text "\}" "inline table"]
             }
             return [list $table [string range $text 1 end]]
         }
