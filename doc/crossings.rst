@@ -70,7 +70,7 @@ Each figure is judged against the limit of the row of the same figure in signoff
 Running
 -------
 
-``make crossings`` runs every bench above at every crossing through ``signoff sim`` on two cores, which takes about 3 minutes. It then prints a table of figure, crossing, value, limit and result, and writes build/crossings/table.txt and build/crossings/results.rst beside the runs (build/crossings/runs) and the simulator's log (build/crossings/sim.log).
+``make crossings`` runs every bench above at every crossing through ``signoff sim`` on two cores, which took about 10 minutes in its last run. It then prints a table of figure, crossing, value, limit and result, and writes build/crossings/table.txt and build/crossings/results.rst beside the runs (build/crossings/runs) and the simulator's log (build/crossings/sim.log).
 
 The crossings are the corners of benches/crossings.toml, which lies outside signoff/ so that CI does not run it. It includes no locked file, lists the same cells and netlists as signoff/regulator.toml, and names its four corners itself. Each of its rows repeats the limit of the signoff rows of the same figure. The table is refused when a limit differs, when a figure has no signoff row, or when the cells, their views or the simulator options differ from those of signoff/regulator.toml, so that the crossings never fall back to a schematic that the signoff run has replaced by its layout.
 
@@ -79,7 +79,7 @@ A figure that misses its limit is reported as not met, and the command still suc
 Results
 -------
 
-The table below was written by tcl/crossings.tcl from the values of the last ``make crossings``. Each value comes with the command that runs it again, to which ``--out`` and ``-j`` may be added.
+The table below was written by tcl/crossings.tcl from the values of the last ``make crossings``. Each value comes with the command that runs it again, to which ``--out`` and ``-j`` may be added. In the run recorded here every figure met its limit at every crossing, so no block was mended for a crossing and no crossing was kept as a row.
 
 .. results begin
 
@@ -94,7 +94,7 @@ The table below was written by tcl/crossings.tcl from the values of the last ``m
      - Command
    * - startup.settle_us
      - slow_cold ramp=10u
-     - 10.11
+     - 36.88
      - at most 200 us
      - met
      - ``signoff sim benches/crossings.toml startup --corner slow_cold --at ramp=10u``
@@ -106,7 +106,7 @@ The table below was written by tcl/crossings.tcl from the values of the last ``m
      - ``signoff sim benches/crossings.toml startup --corner slow_cold --at ramp=10m``
    * - startup.settle_us
      - fast_hot_low ramp=10u
-     - 5.784
+     - 21.27
      - at most 200 us
      - met
      - ``signoff sim benches/crossings.toml startup --corner fast_hot_low --at ramp=10u``
@@ -118,7 +118,7 @@ The table below was written by tcl/crossings.tcl from the values of the last ``m
      - ``signoff sim benches/crossings.toml startup --corner fast_hot_low --at ramp=10m``
    * - startup.settle_us
      - slow_low_passives ramp=10u
-     - 7.969
+     - 27.46
      - at most 200 us
      - met
      - ``signoff sim benches/crossings.toml startup --corner slow_low_passives --at ramp=10u``
@@ -130,7 +130,7 @@ The table below was written by tcl/crossings.tcl from the values of the last ``m
      - ``signoff sim benches/crossings.toml startup --corner slow_low_passives --at ramp=10m``
    * - startup.settle_us
      - fast_high_passives ramp=10u
-     - 4.68
+     - 19.39
      - at most 200 us
      - met
      - ``signoff sim benches/crossings.toml startup --corner fast_high_passives --at ramp=10u``
@@ -142,317 +142,317 @@ The table below was written by tcl/crossings.tcl from the values of the last ``m
      - ``signoff sim benches/crossings.toml startup --corner fast_high_passives --at ramp=10m``
    * - loop_standby.pm_deg
      - slow_cold iload=0.1u
-     - 90.03
+     - 89.63
      - at least 45 deg
      - met
      - ``signoff sim benches/crossings.toml loop_standby --corner slow_cold --at iload=0.1u``
    * - loop_standby.pm_deg
      - slow_cold iload=50u
-     - 81.76
+     - 81.71
      - at least 45 deg
      - met
      - ``signoff sim benches/crossings.toml loop_standby --corner slow_cold --at iload=50u``
    * - loop_standby.pm_deg
      - fast_hot_low iload=0.1u
-     - 90.05
+     - 89.75
      - at least 45 deg
      - met
      - ``signoff sim benches/crossings.toml loop_standby --corner fast_hot_low --at iload=0.1u``
    * - loop_standby.pm_deg
      - fast_hot_low iload=50u
-     - 83.03
+     - 82.77
      - at least 45 deg
      - met
      - ``signoff sim benches/crossings.toml loop_standby --corner fast_hot_low --at iload=50u``
    * - loop_standby.pm_deg
      - slow_low_passives iload=0.1u
-     - 89.83
+     - 89.54
      - at least 45 deg
      - met
      - ``signoff sim benches/crossings.toml loop_standby --corner slow_low_passives --at iload=0.1u``
    * - loop_standby.pm_deg
      - slow_low_passives iload=50u
-     - 82.79
+     - 82.96
      - at least 45 deg
      - met
      - ``signoff sim benches/crossings.toml loop_standby --corner slow_low_passives --at iload=50u``
    * - loop_standby.pm_deg
      - fast_high_passives iload=0.1u
-     - 90.13
+     - 89.45
      - at least 45 deg
      - met
      - ``signoff sim benches/crossings.toml loop_standby --corner fast_high_passives --at iload=0.1u``
    * - loop_standby.pm_deg
      - fast_high_passives iload=50u
-     - 63.94
+     - 49.86
      - at least 45 deg
      - met
      - ``signoff sim benches/crossings.toml loop_standby --corner fast_high_passives --at iload=50u``
    * - regulation.error_mv
      - slow_cold
-     - 22.11
+     - 22.13
      - at most 60 mV
      - met
      - ``signoff sim benches/crossings.toml regulation --corner slow_cold``
    * - regulation.error_mv
      - fast_hot_low
-     - 28.64
+     - 28.66
      - at most 60 mV
      - met
      - ``signoff sim benches/crossings.toml regulation --corner fast_hot_low``
    * - regulation.error_mv
      - slow_low_passives
-     - 21.14
+     - 21.17
      - at most 60 mV
      - met
      - ``signoff sim benches/crossings.toml regulation --corner slow_low_passives``
    * - regulation.error_mv
      - fast_high_passives
-     - 22.46
+     - 22.48
      - at most 60 mV
      - met
      - ``signoff sim benches/crossings.toml regulation --corner fast_high_passives``
    * - loop_active.pm_deg
      - slow_cold iload=10u
-     - 90.36
+     - 90.23
      - at least 50 deg
      - met
      - ``signoff sim benches/crossings.toml loop_active --corner slow_cold --at iload=10u``
    * - loop_active.pm_deg
      - slow_cold iload=10m
-     - 100.2
+     - 97.07
      - at least 50 deg
      - met
      - ``signoff sim benches/crossings.toml loop_active --corner slow_cold --at iload=10m``
    * - loop_active.pm_deg
      - fast_hot_low iload=10u
-     - 90.25
+     - 90.16
      - at least 50 deg
      - met
      - ``signoff sim benches/crossings.toml loop_active --corner fast_hot_low --at iload=10u``
    * - loop_active.pm_deg
      - fast_hot_low iload=10m
-     - 97.77
+     - 95.39
      - at least 50 deg
      - met
      - ``signoff sim benches/crossings.toml loop_active --corner fast_hot_low --at iload=10m``
    * - loop_active.pm_deg
      - slow_low_passives iload=10u
-     - 90.3
+     - 90.19
      - at least 50 deg
      - met
      - ``signoff sim benches/crossings.toml loop_active --corner slow_low_passives --at iload=10u``
    * - loop_active.pm_deg
      - slow_low_passives iload=10m
-     - 99.7
+     - 96.52
      - at least 50 deg
      - met
      - ``signoff sim benches/crossings.toml loop_active --corner slow_low_passives --at iload=10m``
    * - loop_active.pm_deg
      - fast_high_passives iload=10u
-     - 90.28
+     - 90.2
      - at least 50 deg
      - met
      - ``signoff sim benches/crossings.toml loop_active --corner fast_high_passives --at iload=10u``
    * - loop_active.pm_deg
      - fast_high_passives iload=10m
-     - 98.17
+     - 95.77
      - at least 50 deg
      - met
      - ``signoff sim benches/crossings.toml loop_active --corner fast_high_passives --at iload=10m``
    * - handover.drop_mv
      - slow_cold
-     - 23.75
+     - 24.32
      - at most 50 mV
      - met
      - ``signoff sim benches/crossings.toml handover --corner slow_cold``
    * - handover.drop_mv
      - fast_hot_low
-     - 30.58
+     - 31.45
      - at most 50 mV
      - met
      - ``signoff sim benches/crossings.toml handover --corner fast_hot_low``
    * - handover.drop_mv
      - slow_low_passives
-     - 23.39
+     - 23.76
      - at most 50 mV
      - met
      - ``signoff sim benches/crossings.toml handover --corner slow_low_passives``
    * - handover.drop_mv
      - fast_high_passives
-     - 24.12
+     - 24.23
      - at most 50 mV
      - met
      - ``signoff sim benches/crossings.toml handover --corner fast_high_passives``
    * - divider.step_error_mv
      - slow_cold
-     - 0.0542
+     - 0.05288
      - at most 0.5 mV
      - met
      - ``signoff sim benches/crossings.toml divider --corner slow_cold``
    * - divider.step_error_mv
      - fast_hot_low
-     - 0.05659
+     - 0.05501
      - at most 0.5 mV
      - met
      - ``signoff sim benches/crossings.toml divider --corner fast_hot_low``
    * - divider.step_error_mv
      - slow_low_passives
-     - 0.07192
+     - 0.07017
      - at most 0.5 mV
      - met
      - ``signoff sim benches/crossings.toml divider --corner slow_low_passives``
    * - divider.step_error_mv
      - fast_high_passives
-     - 0.04261
+     - 0.04139
      - at most 0.5 mV
      - met
      - ``signoff sim benches/crossings.toml divider --corner fast_high_passives``
    * - mode.hysteresis_mv
      - slow_cold
-     - 304.6
+     - 351.9
      - at least 200 mV
      - met
      - ``signoff sim benches/crossings.toml mode --corner slow_cold``
    * - mode.hysteresis_mv
      - fast_hot_low
-     - 329
+     - 515.7
      - at least 200 mV
      - met
      - ``signoff sim benches/crossings.toml mode --corner fast_hot_low``
    * - mode.hysteresis_mv
      - slow_low_passives
-     - 334.6
+     - 401.9
      - at least 200 mV
      - met
      - ``signoff sim benches/crossings.toml mode --corner slow_low_passives``
    * - mode.hysteresis_mv
      - fast_high_passives
-     - 271.5
+     - 402.5
      - at least 200 mV
      - met
      - ``signoff sim benches/crossings.toml mode --corner fast_high_passives``
    * - mode.pulldown_na
      - slow_cold
-     - 15.58
+     - 13.63
      - at most 50 nA
      - met
      - ``signoff sim benches/crossings.toml mode --corner slow_cold``
    * - mode.pulldown_na
      - fast_hot_low
-     - 29.46
+     - 33.75
      - at most 50 nA
      - met
      - ``signoff sim benches/crossings.toml mode --corner fast_hot_low``
    * - mode.pulldown_na
      - slow_low_passives
-     - 20.64
+     - 17.97
      - at most 50 nA
      - met
      - ``signoff sim benches/crossings.toml mode --corner slow_low_passives``
    * - mode.pulldown_na
      - fast_high_passives
-     - 22.73
+     - 26.24
      - at most 50 nA
      - met
      - ``signoff sim benches/crossings.toml mode --corner fast_high_passives``
    * - powerup.error_mv
      - slow_cold state_connection=1
-     - 11.01
+     - 11.03
      - at most 60 mV
      - met
      - ``signoff sim benches/crossings.toml powerup --corner slow_cold --at state_connection=1``
    * - powerup.error_mv
      - fast_hot_low state_connection=1
-     - 14.91
+     - 14.93
      - at most 60 mV
      - met
      - ``signoff sim benches/crossings.toml powerup --corner fast_hot_low --at state_connection=1``
    * - powerup.error_mv
      - slow_low_passives state_connection=1
-     - 10.86
+     - 10.88
      - at most 60 mV
      - met
      - ``signoff sim benches/crossings.toml powerup --corner slow_low_passives --at state_connection=1``
    * - powerup.error_mv
      - fast_high_passives state_connection=1
-     - 11.82
+     - 11.84
      - at most 60 mV
      - met
      - ``signoff sim benches/crossings.toml powerup --corner fast_high_passives --at state_connection=1``
    * - wake.rise_mv
      - slow_cold
-     - 0.164
+     - 0.001
      - at most 3 mV
      - met
      - ``signoff sim benches/crossings.toml wake --corner slow_cold``
    * - wake.rise_mv
      - fast_hot_low
-     - 0.084
+     - 0
      - at most 3 mV
      - met
      - ``signoff sim benches/crossings.toml wake --corner fast_hot_low``
    * - wake.rise_mv
      - slow_low_passives
-     - 0.67
+     - 0
      - at most 3 mV
      - met
      - ``signoff sim benches/crossings.toml wake --corner slow_low_passives``
    * - wake.rise_mv
      - fast_high_passives
-     - 0.168
+     - 0
      - at most 3 mV
      - met
      - ``signoff sim benches/crossings.toml wake --corner fast_high_passives``
    * - wake.return_short_mv
      - slow_cold
-     - 1.509
+     - 2.236
      - at most 10 mV
      - met
      - ``signoff sim benches/crossings.toml wake --corner slow_cold``
    * - wake.return_short_mv
      - fast_hot_low
-     - 1.89
+     - 2.852
      - at most 10 mV
      - met
      - ``signoff sim benches/crossings.toml wake --corner fast_hot_low``
    * - wake.return_short_mv
      - slow_low_passives
-     - 2.043
+     - 2.586
      - at most 10 mV
      - met
      - ``signoff sim benches/crossings.toml wake --corner slow_low_passives``
    * - wake.return_short_mv
      - fast_high_passives
-     - 1.54
+     - 2.852
      - at most 10 mV
      - met
      - ``signoff sim benches/crossings.toml wake --corner fast_high_passives``
    * - wake.return_long_mv
      - slow_cold
-     - 1.231
+     - 1.935
      - at most 10 mV
      - met
      - ``signoff sim benches/crossings.toml wake --corner slow_cold``
    * - wake.return_long_mv
      - fast_hot_low
-     - 1.58
+     - 2.583
      - at most 10 mV
      - met
      - ``signoff sim benches/crossings.toml wake --corner fast_hot_low``
    * - wake.return_long_mv
      - slow_low_passives
-     - 1.551
+     - 2.406
      - at most 10 mV
      - met
      - ``signoff sim benches/crossings.toml wake --corner slow_low_passives``
    * - wake.return_long_mv
      - fast_high_passives
-     - 1.6
+     - 2.999
      - at most 10 mV
      - met
      - ``signoff sim benches/crossings.toml wake --corner fast_high_passives``
 
-Values were taken on the schematic netlists.
+Every run uses the cell views that signoff/regulator.toml configures, which signoff reports as configured and schematic netlists.
 
 .. results end

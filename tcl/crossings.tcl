@@ -344,7 +344,7 @@ proc crossings::rst_table {records} {
         append text "     - ``[dict get $record command]``\n"
     }
     if {[llength $netlists] > 0} {
-        append text "\nValues were taken on the [join $netlists { and }] netlists.\n"
+        append text "\nEvery run uses the cell views that signoff/regulator.toml configures, which signoff reports as [join $netlists { and }] netlists.\n"
     }
     return $text
 }

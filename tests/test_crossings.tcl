@@ -200,7 +200,7 @@ tcltest::test rst-1 {the document table lists each value with its command} -body
     set text [crossings::rst_table $records]
     list [string match {.. list-table:: *} $text] \
         [expr {[string first "     - ``signoff sim benches/crossings.toml divider --corner slow_cold``\n" $text] > 0}] \
-        [string match "*Values were taken on the schematic netlists.\n" $text]
+        [string match "*which signoff reports as schematic netlists.\n" $text]
 } -result {1 1 1}
 
 # document

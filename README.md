@@ -66,10 +66,10 @@ signoff judges every figure against the locked limits of the specification. What
 
 | Cell | Size | Picture |
 |---|---|---|
-| tnr_standby_ota | OTA_SIZE | doc/tnr_standby_ota_layout.png |
-| tnr_divider | DIVIDER_SIZE | doc/tnr_divider_layout.png |
+| tnr_standby_ota | 21.7 um by 87.5 um (1,897 um^2) | doc/tnr_standby_ota_layout.png |
+| tnr_divider | 156.5 um by 138.8 um (21,716 um^2) | doc/tnr_divider_layout.png |
 
-The standby OTA's input pair is eight fingers in a common-centroid pattern (ABBA over BAAB) with a dummy at each row end, and each load is two devices in series between their own dummies. The divider's 320 bottom and 144 fixed top units are interdigitated 20 to 9 in five rows, the 31 trim units sit symmetrically about the array's centre, and every row ends in a shorted dummy.
+The sizes are those of the GDS that `make layout` writes, and the pictures were drawn from it by layout/picture.py. The standby OTA's input pair is eight fingers in a common-centroid pattern (ABBA over BAAB) with a dummy at each row end, and each load is two devices in series between their own dummies. The divider's 320 bottom and 144 fixed top units are interdigitated 20 to 9 in five rows, the 31 trim units sit symmetrically about the array's centre, and every row ends in a shorted dummy.
 
 ![standby OTA](doc/tnr_standby_ota_layout.png) ![divider](doc/tnr_divider_layout.png)
 
