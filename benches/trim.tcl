@@ -110,6 +110,9 @@ proc bench::deck {header netlist vref {state_step 0} {extra {}}} {
         ".include $netlist" \
         ".include [file join $root spice tnr_regulator.spice]" \
         "" \
+        "* the default 100 iterations leave a few active points at a transient op" \
+        ".option itl1=1000" \
+        "" \
         "vsupply supply 0 3.0" \
         "rsupply supply vin 0.2" \
         "vreference reference 0 $vref" \
@@ -171,8 +174,13 @@ proc bench::measure {point} {
     set supply [trim::value $text vin_now]
     set act [trim::value $text act_now]
     set reference [trim::value $text reference_now]
-    set note [expr {[session::from_transient $text] ? ", from a transient" : ""}]
-    puts [format "point %s: vout %.6f V, reference %.3f mV%s" [describe $point] $vout $reference $note]
+    puts [format "point %s: vout %.6f V, reference %.3f mV" [describe $point] $vout $reference]
+
+    # A transient operating point can stop short of the DC solution, with
+    # the output capacitor still charging.
+    if {[session::from_transient $text]} {
+        error "the operating point did not converge at [describe $point]"
+    }
 
     if {abs($analysed - $temp) > 1e-6} {
         error "the analysis ran at $analysed C instead of $temp C"

@@ -152,3 +152,8 @@ Transients slowed by the extracted divider
 ------------------------------------------
 
 With the drawn divider in place, the wake bench took 236 s at tt instead of 45 s on the schematic. The extraction adds about 2000 coupling capacitors between the 500 nodes of the resistor array, so each solver iteration costs about five times as much, while the number of time points stayed the same, most of them set by the largest step of 5 us. The wake benches now set their largest step to 20 us, still far below the standby loop's fastest period, and the trimmed wake bench runs its long active period 2.5 ms after the short one, without the 100 ms windows for the peak that the bench at code 16 prints.
+
+Active point stopped at a transient operating point
+---------------------------------------------------
+
+In one CI run, sample 20 at ff_hot gave an active level of -406 mV on the trim bench. Its operating point in active mode had not converged within ngspice's default 100 iterations, so ngspice fell back to a transient operating point, which stopped with OAS near 0.2 V and the output capacitor still charging at 1.39 V. The bench only noted the fallback. The trim deck now allows 1000 iterations, which gives 1.781 V for that sample, and a point that still falls back to a transient fails its run.
