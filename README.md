@@ -29,11 +29,61 @@ The standby OTA and the divider are drawn in Magic and simulated from their extr
 | STATE | logic input | 0 V or VOUT | high selects the active regulator, with hysteresis and a weak pull-down |
 | TRIM0 to TRIM4 | logic inputs | 0 V or VOUT | bit i high puts a segment of 2^i units in series |
 
-The node must keep its load under 50 uA before it lowers STATE, and wait 20 us after raising STATE before it draws more. The regulator only sources current. STATE may be tied to VOUT, in which case the regulator passes from standby into active mode by itself during power-up.
+The node must keep its load under 50 uA before it lowers STATE, and wait 20 us after raising STATE before it draws more. The regulator only sources current. STATE may be tied to VOUT, in which case the regulator passes from standby into active mode by itself during power-up. STATE reads high above 1.39 V and low below 0.92 V at every corner (mode bench at the three corners, schematic), and its pull-down draws at most 34 nA from the driver.
 
 ## Results
 
-RESULTS
+The tables below are the specification tables that CI printed for the three configurations in signoff/, in a run of `.ci/run` on commit 931cff1 in a fresh clone with an empty HOME, which took 687 s on 8 cores. The regulator run ended SIGNOFF OPEN, because the model agreement row has no model bench yet (it is listed in signoff/pending), and the standby OTA and divider runs ended SIGNOFF PASS.
+
+Every row of the regulator configuration simulates the standby OTA and the divider from their extracted layouts (capacitance only) and the other six cells from their schematics. signoff marks such a row "met on the schematic", because some of its cells are schematics. The divider's step-error row involves the divider alone and is marked "met", since it comes from the extracted layout only.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Untrimmed standby output error, 3 sigma of mismatch, 27 C, 3.0 V | at least -40, at most 40 | 8.2416 | mV | tt, 3sigma of 30 samples | -5.1946 | 8.2416 | met on the schematic |
+| Trimmed standby output error over 2.2 to 4.0 V, 0 to 70 C, 0.1 to 50 uA, each sample trimmed on itself | at most 10 | 3.5355 | mV | ss_cold sample 9 | 0.9239 | 3.5355 | met on the schematic |
+| Standby quiescent current, no load, divider included, 4.0 V, 27 C | at most 0.8 | 0.61792 | uA | tt vdd=4.0 | 0.61792 | 0.61792 | met on the schematic |
+| Active quiescent current, no load, 3.0 V, 27 C | at most 30 | 20.523 | uA | tt | 20.523 | 20.523 | met on the schematic |
+| Fall below the pre-step output when the load steps 0.1 uA to 10 mA in 1 us, 20 us after STATE rises | at most 50 | 24.324 | mV | ss_cold | 22.352 | 24.324 | met on the schematic |
+| Active loop phase margin at 10 uA and 10 mA | at least 50 | 90.153 | deg | ff_hot iload=10u | 90.153 | 97.826 | met on the schematic |
+| Off-state leakage of the active pass device into the output, 70 C, 4.0 V | at most 10 | 0.0074394 | nA | ff_hot | 0.0074394 | 0.0074394 | met on the schematic |
+| Standby PSRR at 1 kHz | at least 40 | 64.069 | dB | tt | 64.069 | 64.069 | met on the schematic (stretch) |
+| Whole circuit, power-up and a full standby, active, standby cycle: worst untrimmed output error in regulation | at most 60 | 20.594 | mV | tt | 20.594 | 20.594 | met on the schematic |
+| Whole circuit in both modes at light and full load: worst untrimmed output error | at most 60 | 22.129 | mV | ss_cold | 20.508 | 22.129 | met on the schematic |
+| Standby loop phase margin at 0.1 uA and 50 uA | at least 45 | 53.027 | deg | ff_hot iload=50u | 53.027 | 89.629 | met on the schematic |
+| Current reference settled within 10 percent, after the supply ramp ends, for a fast and a slow ramp | at most 200 | 36.883 | us | ss_cold ramp=10u | 0 | 36.883 | met on the schematic |
+| Verilog-A model against the transistors: trimmed standby output | at most 3 |  | mV |  |  |  | not measured |
+| Whole circuit in both modes at 70 C and 2.2 V, where the pass devices are weakest: worst untrimmed output error | at most 60 | 30.024 | mV | ss_cold temp=70 vdd=2.2 | 28.66 | 30.024 | met on the schematic |
+| Handover drop at 70 C and 2.2 V | at most 50 | 32.925 | mV | ss_cold temp=70 vdd=2.2 | 31.447 | 32.925 | met on the schematic |
+| Handover drop after a long unloaded active period, standby for 50 ms, then STATE high and 10 mA 20 us later | at most 50 | 24.381 | mV | ss_cold | 22.392 | 24.381 | met on the schematic |
+| Largest trim step of the divider away from 3.75 mV over all 32 codes, which bounds the switch-resistance residual of the trimmed budget | at most 0.5 | 0.055015 | mV | ff_hot | 0.052758 | 0.055015 | met |
+| Handover drop of 30 mismatch samples, each trimmed on itself first, so that the level difference of the two loops is in it | at most 50 | 29.034 | mV | tt sample 28 | 12.907 | 29.034 | met on the schematic |
+| Current reference settled within 10 percent, after a 10 s supply ramp from 0 V ends, inside the 10 ms a harvester node waits before it loads the output | at most 10 | 0 | ms | tt | 0 | 0 | met on the schematic |
+| Current reference settled within 10 percent after the supply dips to 0.5 V and recovers over 1 s, inside the 10 ms a harvester node waits before it loads the output | at most 10 | 0 | ms | tt | 0 | 0 | met on the schematic |
+| Longest time after either STATE edge that the reference current stays more than 10 percent from its settled value, code 16 at 0.1 uA | at most 20 | 0 | us | tt | 0 | 0 | met on the schematic |
+| Time after STATE falls until the standby OTA tail current stays within 10 percent of its settled value | at most 20 | 5.4347 | us | ss_cold | 2.243 | 5.4347 | met on the schematic |
+| Time after STATE rises until the active OTA tail and the follower sink stay within 10 percent of their currents, before the load may step at 20 us | at most 20 | 9.7146 | us | ss_cold | 6.9794 | 9.7146 | met on the schematic |
+| Active level at 0.1 uA less the trimmed standby level at 3.0 V and 27 C, for every sample: below it and within 25 mV | at least -25, at most 0 | -3.9813 | mV | ss_cold sample 3 | -20.318 | -3.9813 | met on the schematic |
+| Rise of VOUT within 20 us of STATE rising at 0.1 uA, code 16 | at most 3 | 0.001 | mV | ss_cold | 0 | 0.001 | met on the schematic |
+| VOUT 2 ms after STATE falls, after 20 us of active mode at 0.1 uA, distance from 1.8 V, code 16 | at most 10 | 3.653 | mV | ff_hot | 2.236 | 3.653 | met on the schematic |
+| VOUT 2 ms after STATE falls, after 30 ms of active mode at 0.1 uA, distance from 1.8 V, code 16 | at most 10 | 2.778 | mV | ff_hot | 1.664 | 2.778 | met on the schematic |
+| Rise of VOUT within 20 us of STATE rising at 0.1 uA, 30 mismatch samples each trimmed on itself first | at most 3 | 0.021 | mV | tt sample 3 | 0 | 0.021 | met on the schematic |
+| VOUT 2 ms after STATE falls, after 20 us of active mode at 0.1 uA, distance from 1.8 V, 30 trimmed samples | at most 10 | 3.618 | mV | tt sample 9 | 0.087 | 3.618 | met on the schematic |
+| VOUT 2 ms after STATE falls, after 30 ms of active mode at 0.1 uA, distance from 1.8 V, 30 trimmed samples | at most 10 | 2.215 | mV | tt sample 9 | 0.046 | 2.215 | met on the schematic |
+| Output error 40 ms after VIN starts its 100 us ramp from 0 V, with STATE tied to VOUT through 1 kohm, so that the regulator passes from standby into active mode on its own | at most 60 | 11.858 | mV | ff_hot state_connection=1 | 11.028 | 11.858 | met on the schematic |
+| Output error 40 ms after VIN starts its 100 us ramp from 0 V, with nothing on STATE, so that the pull-down holds standby | at most 60 | 2.016 | mV | ss_cold state_connection=2 | 1.632 | 2.016 | met on the schematic |
+| Output error 40 ms after VIN starts its 100 us ramp from 0 V, with STATE driven low through 1 kohm | at most 60 | 2.016 | mV | ss_cold state_connection=0 | 1.632 | 2.016 | met on the schematic |
+| Hysteresis of the STATE input, from thresholds taken on a slow sweep of STATE through 1 kohm at the corner's supply | at least 200 | 351.86 | mV | ss_cold | 351.86 | 464.49 | met on the schematic |
+| Current of the STATE pull-down with STATE held at 1.8 V | at most 50 | 34.42 | nA | ff_hot | 13.629 | 34.42 | met on the schematic |
+
+The configurations of the drawn cells judge each cell alone on its extracted layout, after zero DRC errors and an LVS match. The standby OTA's offset row runs at typical, where the mismatch samples are drawn.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Largest trim step of the drawn divider away from 3.75 mV over all 32 codes | at most 0.5 | 0.055015 | mV | ff_hot | 0.052758 | 0.055015 | met |
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Standby OTA input-referred offset, 3 sigma of mismatch, PGS 1.1 V below VIN | at least -5.7, at most 5.7 | 4.2396 | mV | tt, 3sigma of 30 samples | -2.9548 | 4.2396 | met |
 
 ## Using it
 
