@@ -2,12 +2,13 @@ standby OTA input-referred offset, output held at its operating point
 
 * supply, reference and enable
 vsupply vin 0 {vdd}
-vreference vref 0 {vref}
+vreference reference 0 {vref}
+rreference reference vref 10k
 
 * bias stand-in, the 47 nA branch of tnr_bias into a copy of its standby tail mirror
 ibranch vin gate 47n
 xmaster gate gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
-xsink sink gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=4 W=4.3 nf=1 ad=1.247 as=1.247 pd=9.18 ps=9.18 nrd=0.067442 nrs=0.067442 sa=0 sb=0 sd=0
+xsink sink gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=4 W=12.9 nf=1 ad=3.741 as=3.741 pd=26.38 ps=26.38 nrd=0.02248 nrs=0.02248 sa=0 sb=0 sd=0
 vtail isb sink 0
 
 xdut vin 0 vref fb pgs isb vin tnr_standby_ota
@@ -27,8 +28,8 @@ let tail_na = 1e9*i(vtail)
 let pgs_drop_v = v(vin) - v(pgs)
 let offset_mv = 1000*(v(fb) - v(vref))
 print tail_na pgs_drop_v
-if tail_na < 50 or tail_na > 200
-  echo "Error: the tail current is $&tail_na nA, not near 100 nA"
+if tail_na < 150 or tail_na > 600
+  echo "Error: the tail current is $&tail_na nA, not near 300 nA"
 end
 if abs(pgs_drop_v - 1.1) > 0.005
   echo "Error: the servo did not hold PGS at its operating point"

@@ -121,7 +121,7 @@ With the active bias on its own gate line, the active tail reaches its current 6
 Standby OTA offset above its budget
 -----------------------------------
 
-The first drawn standby OTA, with an input pair of W = 25 and L = 2 and single loads of W = 2.5 and L = 20, had an input-referred offset of -6.37 mV at 3 sigma of 30 samples on the extracted layout and -7.40 mV on the schematic at tt, against the 5.7 mV that the architecture's 8.5 mV of output offset allows (standby_ota_offset). The loads sat at only about 0.16 V of overdrive, so their gm was 0.59 of the input device's and their mismatch added about 1.4 mV to the pair's 1.6 mV, and the models stop at L = 20 um. The pair is now W = 50 and each load is two L = 20 devices in series, which gives -2.95 mV to +4.24 mV at 3 sigma on the layout at tt.
+The first drawn standby OTA, with an input pair of W = 25 and L = 2 and single loads of W = 2.5 and L = 20, had an input-referred offset of -6.37 mV at 3 sigma of 30 samples on the extracted layout and -7.40 mV on the schematic at tt, against the 5.7 mV that the architecture's 8.5 mV of output offset allows (standby_ota_offset). The loads sat at only about 0.16 V of overdrive, so their gm was 0.59 of the input device's and their mismatch added about 1.4 mV to the pair's 1.6 mV, and the models stop at L = 20 um. The pair is now W = 50 and each load is two L = 20 devices in series, which gave -2.95 mV to +4.24 mV at 3 sigma on the layout at tt with the tail at 100 nA. With the tail at 300 nA (see below) the offset bench feeds the same current, and the figure is -2.57 mV to +4.07 mV (standby_ota_offset, extracted layout).
 
 Standby phase margin with the series loads
 ------------------------------------------
@@ -151,7 +151,7 @@ The first divider layout had seven metal2 spacing errors in Magic and two in KLa
 Transients slowed by the extracted divider
 ------------------------------------------
 
-With the drawn divider in place, the wake bench took 236 s at tt instead of 45 s on the schematic. The extraction adds about 2000 coupling capacitors between the 500 nodes of the resistor array, so each solver iteration costs about five times as much, while the number of time points stayed the same, most of them set by the largest step of 5 us. The wake benches now set their largest step to 20 us, still far below the standby loop's fastest period, and the trimmed wake bench runs its long active period 2.5 ms after the short one, without the 100 ms windows for the peak that the bench at code 16 prints.
+With the drawn divider in place, the wake bench took 236 s at tt instead of 45 s on the schematic. The extraction adds about 2000 coupling capacitors between the 500 nodes of the resistor array, so each solver iteration costs about five times as much, while the number of time points stayed the same, most of them set by the largest step of 5 us. The wake benches now set their largest step to 20 us, still far below the standby loop's fastest period, which brings a run of the 240 ms wake transient to about 70 s.
 
 Active point stopped at a transient operating point
 ---------------------------------------------------
