@@ -2,7 +2,7 @@
 
 The tetherless node regulator is a SKY130 hard macro that supplies 1.8 V to an energy-harvested wireless sensor node from a storage capacitor of 2.2 V to 4.0 V, over 0 C to 70 C. It is built on 5 V devices (g5v0d10v5 and the native nfet_05v0_nvt). Two regulators share the output, one trimmed feedback divider and one current reference. The node's STATE pin selects which of them regulates.
 
-In standby an NMOS-input five-transistor OTA drives a small pass PMOS directly and holds loads up to 50 uA on under 0.8 uA of quiescent current. In active mode a larger five-transistor OTA drives a wide pass PMOS through a native NMOS source follower and holds 10 mA. The idle regulator has its pass gate pulled to VIN and its OTA bias cut. The active OTA carries a designed offset, so that its level at light load lies about 12 mV below the trimmed standby level and a wake never lifts the output. Its output is held at VIN until the bias cell reports that the active tail current flows. The divider is made of res_high_po units, and five binary-weighted segments shorted by pin-driven switches move the output in steps of 3.75 mV. A production trim procedure in Tcl measures the untrimmed output at 27 C and 3.0 V, picks the code and verifies it.
+In standby an NMOS-input five-transistor OTA drives a small pass PMOS directly and holds loads up to 50 uA on under 0.8 uA of quiescent current. In active mode a larger five-transistor OTA drives a wide pass PMOS through a native NMOS source follower and holds 10 mA. The idle regulator has its pass gate pulled to VIN and its OTA bias cut. The active OTA carries a designed offset, so that its level at light load lies below the standby level and a wake never lifts the output (13.0 mV to 13.6 mV below at code 16 over the three corners, wake bench in the CI run below, extracted standby OTA and divider). Its output is held at VIN until the bias cell reports that the active tail current flows. The divider is made of res_high_po units, and five binary-weighted segments shorted by pin-driven switches move the output in steps of 3.75 mV. A production trim procedure in Tcl measures the untrimmed output at 27 C and 3.0 V, picks the code and verifies it.
 
 The standby OTA and the divider are drawn in Magic and simulated from their extracted netlists in every row. The other six leaf cells are simulated from their schematics.
 
@@ -33,7 +33,7 @@ The node must keep its load under 50 uA before it lowers STATE, and wait 20 us a
 
 ## Results
 
-The tables below are the specification tables that CI printed for the three configurations in signoff/, in a run of `.ci/run` on commit 931cff1 in a fresh clone with an empty HOME, which took 687 s on 8 cores. The regulator run ended SIGNOFF OPEN, because the model agreement row has no model bench yet (it is listed in signoff/pending), and the standby OTA and divider runs ended SIGNOFF PASS.
+The tables below are the specification tables that CI printed for the three configurations in signoff/, in a run of `.ci/run` on commit 906e193 in a fresh clone with an empty HOME, which took 924 s on 8 cores. The regulator run ended SIGNOFF OPEN, because the model agreement row has no model bench yet (it is listed in signoff/pending), and the standby OTA and divider runs ended SIGNOFF PASS.
 
 Every row of the regulator configuration simulates the standby OTA and the divider from their extracted layouts (capacitance only) and the other six cells from their schematics. signoff marks such a row "met on the schematic", because some of its cells are schematics. The divider's step-error row involves the divider alone and is marked "met", since it comes from the extracted layout only.
 
@@ -83,7 +83,7 @@ The configurations of the drawn cells judge each cell alone on its extracted lay
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Standby OTA input-referred offset, 3 sigma of mismatch, PGS 1.1 V below VIN | at least -5.7, at most 5.7 | 4.2396 | mV | tt, 3sigma of 30 samples | -2.9548 | 4.2396 | met |
+| Standby OTA input-referred offset, 3 sigma of mismatch, PGS 1.1 V below VIN | at least -5.7, at most 5.7 | 4.0657 | mV | tt, 3sigma of 30 samples | -2.5659 | 4.0657 | met |
 
 ## Using it
 
