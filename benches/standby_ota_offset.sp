@@ -1,7 +1,9 @@
 standby OTA input-referred offset, output held at its operating point
 
 * supply, reference and enable
-vsupply vin 0 {vdd}
+vsupply supply 0 {vdd}
+rsupply supply vin 0.2
+ractb vin actb 1k
 vreference reference 0 {vref}
 rreference reference vref 10k
 
@@ -11,7 +13,7 @@ xmaster gate gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=4 W=2 nf=1 ad=0.58 as=0.58 
 xsink sink gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=4 W=12.9 nf=1 ad=3.741 as=3.741 pd=26.38 ps=26.38 nrd=0.02248 nrs=0.02248 sa=0 sb=0 sd=0
 vtail isb sink 0
 
-xdut vin 0 vref fb pgs isb vin tnr_standby_ota
+xdut vin 0 vref fb pgs isb actb tnr_standby_ota
 
 * copy of the standby pass device as the load on PGS
 xpass out pgs vin vin sky130_fd_pr__pfet_g5v0d10v5 L=1 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0

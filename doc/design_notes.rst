@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while designing, with its cause and its fix. Every figure here comes from the schematic netlists. A figure given with a bench name comes from `signoff sim` of that bench, and the others come from block decks run by hand outside the project, which are not kept.
+Each entry is a failure met while designing, with its cause and its fix. A figure comes from the schematic netlists unless its note names the extracted layout of the standby OTA or the divider. A figure given with a bench name comes from `signoff sim` of that bench or from the CI run that a note names, and the others come from block decks run by hand outside the project, which are not kept.
 
 Standby load regulation at ss_cold
 ----------------------------------
@@ -76,7 +76,7 @@ The first CI run stopped with an error on divider_step_error, because its bench 
 Bias gate kicked by the switched outputs
 ----------------------------------------
 
-The active OTA tail, follower sink and bleed mirrors (W = 166, 240 and 320 at L = 4) hung on VN, the master diode gate, behind series enables in their users. When an enable opened or closed, the drain of the large device moved between ground and its operating point, and its gate charge moved into VN. At code 16 and 0.1 uA, VN rose 126 mV when STATE rose and fell 113 mV when it fell. The reference voltage dipped to 38 percent after STATE fell, and the standby OTA tail stayed more than 10 percent from its current for 78 us (bias_kick at tt, schematic), just when the standby loop must pull VOUT up again. The large mirrors now have a gate line of their own, VA, set by a diode that a copy of the core current feeds in active mode only. A small copy of M1 with its enable in its source feeds a self-cascoded PMOS mirror of ratio 10, so VN carries only the core, the standby tail and that copy. After either edge the reference is back within 10 percent in 0.5 us, and the standby tail in 1.0 us, at every corner. The copy draws about 1 uA in active mode and nothing in standby. The active tail and follower sink reach 90 percent of their currents 6.6 us to 9.5 us after STATE rises, the longest at ss_cold. With the output gates off VN, the reference also starts faster on a 10 us ramp, in 10 us instead of 65 us at ss_cold (startup, schematic).
+The active OTA tail, follower sink and bleed mirrors (W = 166, 240 and 320 at L = 4) hung on VN, the master diode gate, behind series enables in their users. When an enable opened or closed, the drain of the large device moved between ground and its operating point, and its gate charge moved into VN. At code 16 and 0.1 uA, VN rose 126 mV when STATE rose and fell 113 mV when it fell. The reference voltage dipped to 38 percent after STATE fell, and the standby OTA tail stayed more than 10 percent from its current for 78 us (bias_kick at tt, schematic), just when the standby loop must pull VOUT up again. The large mirrors now have a gate line of their own, VA, set by a diode that a copy of the core current feeds in active mode only. A small copy of M1 with its enable in its source feeds a self-cascoded PMOS mirror of ratio 10, so VN carries only the core, the standby tail and that copy. After either edge the reference was then back within 10 percent in 0.5 us, and the standby tail in 1.0 us, at every corner, before the new mode control was added (see Mode sinks kicking the bias master). The copy draws about 1 uA in active mode and nothing in standby. The active tail and follower sink reach 90 percent of their currents 6.6 us to 9.5 us after STATE rises, the longest at ss_cold. With the output gates off VN, the reference also starts faster on a 10 us ramp, in 10 us instead of 65 us at ss_cold (startup, schematic).
 
 Copy of the core current tracked the supply
 -------------------------------------------
@@ -96,17 +96,17 @@ Doubling the copy of M1 brought the active tail to 90 percent 1.5 us sooner at t
 Mode threshold as a regulation point
 ------------------------------------
 
-With STATE tied to VOUT through 1 kohm and VIN ramped from 0 V in 100 us, VOUT parked at 0.856 V at tt and 0.812 V at ff_hot, drawing 105 uA and 241 uA. The single NMOS input of tnr_mode against a weak pull-up had no hysteresis, so its threshold became a regulation point with ACT and ACTB mid-rail, and both pass-gate pull-ups and the active preset were partly on. tnr_mode now compares the current of a long, narrow input device against sinks copied from the bias master, with a larger sink switched in while in standby, so the input snaps with 352 mV to 465 mV of hysteresis (mode bench, schematic). A first cut drove that switch from ACTB and still parked VOUT at 1.073 V at ff_hot, because ACTB had to fall about 0.7 V before the switch let go, which already turned the standby pass gate's pull-up partly on. A separate low-threshold inverter now drives the switch, and the ACTB driver has a high threshold, so X snaps before ACT or ACTB move. A copy of the bias master pulls STATE down with 14 nA to 34 nA, so a floating STATE reads low.
+With STATE tied to VOUT through 1 kohm and VIN ramped from 0 V in 100 us, VOUT parked at 0.856 V at tt and 0.812 V at ff_hot, drawing 105 uA and 241 uA. The single NMOS input of tnr_mode against a weak pull-up had no hysteresis, so its threshold became a regulation point with ACT and ACTB mid-rail, and both pass-gate pull-ups and the active preset were partly on. tnr_mode now compares the current of a long, narrow input device against sinks copied from the bias master, with a larger sink switched in while in standby, so the input snaps with 352 mV to 465 mV of hysteresis (mode bench in the CI run of commit 906e193, extracted standby OTA and divider). A first cut drove that switch from ACTB and still parked VOUT at 1.073 V at ff_hot, because ACTB had to fall about 0.7 V before the switch let go, which already turned the standby pass gate's pull-up partly on. A separate low-threshold inverter now drives the switch, and the ACTB driver has a high threshold, so X snaps before ACT or ACTB move. A copy of the bias master pulls STATE down with 14 nA to 34 nA, so a floating STATE reads low.
 
 Inrush when the regulator wakes itself
 --------------------------------------
 
-With STATE tied to VOUT, the active loop wakes with VOUT near the rising threshold of STATE and turns the wide pass device fully on to charge 4.7 uF. The peak supply current is 31 mA at ss_cold and 136 mA at ff_hot (powerup, schematic). No row limits it, and it is given in the datasheet as the inrush that such a node draws from its storage capacitor.
+With STATE tied to VOUT, the active loop wakes with VOUT near the rising threshold of STATE and turns the wide pass device fully on to charge 4.7 uF. The peak supply current is 31 mA at ss_cold and 136 mA at ff_hot (powerup in the CI run of commit 906e193, extracted standby OTA and divider). No row limits it, and it is given in the datasheet as the inrush that such a node draws from its storage capacitor.
 
 Mode sinks kicking the bias master
 ----------------------------------
 
-Once the large mirrors had left VN, the switched sinks of the new mode control were the largest devices still switching on it. The sink of W = 4 and L = 4 that sets the rising threshold moved VN 21 mV when STATE rose, and the reference stayed more than 10 percent from its current for 26 us at tt (bias_kick, schematic). The sinks were shrunk to W = 3 and L = 1 and smaller, and VN now carries a 2 pF MIM capacitor, so the reference stays within 3 percent after either edge. The sink that pulls X down in active mode carried only 5 nA, so at ss_cold ACTB rose about 20 us after STATE fell and the standby tail started late. That sink is now about 20 nA, and the tail is back within 10 percent 1.5 us to 4.5 us after STATE falls.
+Once the large mirrors had left VN, the switched sinks of the new mode control were the largest devices still switching on it. The sink of W = 4 and L = 4 that sets the rising threshold moved VN 21 mV when STATE rose, and the reference stayed more than 10 percent from its current for 26 us at tt (bias_kick, schematic). The sinks were shrunk to W = 3 and L = 1 and smaller, and VN now carries a 2 pF MIM capacitor, so the reference stays within 5 percent after either edge (bias_kick in the CI run of commit 906e193, extracted standby OTA and divider). The sink that pulls X down in active mode carried only 5 nA, so at ss_cold ACTB rose about 20 us after STATE fell and the standby tail started late. That sink is now about 20 nA, and the tail is back within 10 percent 2.2 us to 5.4 us after STATE falls (the same run).
 
 Active level above the standby level
 ------------------------------------

@@ -57,7 +57,7 @@ The plan was reviewed against the specification before design work, by reading a
      - Project rows wake_rise, standby_after_short_active and standby_after_long_active at code 16 at every corner, their trimmed forms over 30 samples at tt, and active_level_window on the trim bench's 30 samples at every corner.
    * - The switched mirror outputs kick the bias gate: VN jumps 106 mV to 126 mV when STATE rises, and when STATE falls the reference dips to 40 percent for up to 300 us.
      - moderate
-     - The large active-mode mirrors have a gate line of their own fed by an enabled copy of the core current, the mode control's sinks on VN are small, and VN carries 2 pF. The reference now stays within 3 percent after either edge.
+     - The large active-mode mirrors have a gate line of their own fed by an enabled copy of the core current, the mode control's sinks on VN are small, and VN carries 2 pF. The reference now stays within 5 percent after either edge (bias_kick in the CI run of commit 906e193).
      - Project rows bias_kick (reference back within 10 percent of its settled value, at most 20 us after either edge), bias_kick_standby_tail and bias_wake, at every corner.
    * - The cycle bench's 0.1 uA current source pulls VOUT to about -0.4 V at VIN = 0, so its power-up starts from a negative output.
      - moderate

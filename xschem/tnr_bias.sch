@@ -308,7 +308,7 @@ C {opin.sym} 700 -340 0 0 {name=p7 lab=VN}
 C {ipin.sym} 840 0 0 0 {name=p8 lab=ACT}
 T {2 pF on the master gate, so the switched
 mirror outputs of the mode control and the
-active copy move VN by under 3 percent} 460 -560 0 0 0.2 0.2 {}
+active copy move the reference by under 5 percent} 460 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 640 -450 0 0 {name=C10 W=32 L=32 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 640 -500 0 0 {name=l40 sig_type=std_logic lab=VSS}
 N 640 -500 640 -480 {}

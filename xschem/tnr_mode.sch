@@ -162,13 +162,16 @@ apart; its 0.7 uA at STATE of
 T {M2, M3: equal mirror from VIN,
 long to match at tens of nA; no
 current while STATE is low} -160 -640 0 0 0.2 0.2 {}
-T {M4: about 20 nA, the only sink in
-active mode, sets the falling threshold
-and pulls X down within 5 us} 300 360 0 0 0.2 0.2 {}
-T {M5, M6: about 0.3 uA more in standby,
-which sets the rising threshold; M5 drops
-it as soon as Y falls; M6 is small so its
-switching moves VN little} 560 520 0 0 0.2 0.2 {}
+T {M4: W/L of 0.21 against the bias
+master's 0.5, the only sink in active
+mode, sets the falling threshold and
+pulls X down fast enough that the standby
+tail returns within 5.4 us at ss_cold} 300 360 0 0 0.2 0.2 {}
+T {M5, M6: W/L of 3, six times the bias
+master's, more sink in standby, which sets
+the rising threshold; M5 drops it as soon
+as Y falls; M6 is small so its switching
+moves VN little} 560 520 0 0 0.2 0.2 {}
 T {C1: holds X low while
 VIN ramps before VN} 760 360 0 0 0.2 0.2 {}
 T {M11, M12: strong NMOS, weak PMOS,
