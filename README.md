@@ -33,7 +33,7 @@ The node must keep its load under 50 uA before it lowers STATE, and wait 20 us a
 
 ## Results
 
-The tables below are the specification tables that CI printed for the three configurations in signoff/, in a run of `.ci/run` on commit 906e193 in a fresh clone with an empty HOME, which took 924 s on 8 cores. The regulator run ended SIGNOFF OPEN, because the model agreement row has no model bench yet (it is listed in signoff/pending), and the standby OTA and divider runs ended SIGNOFF PASS.
+The tables below are the specification tables that CI printed for the three configurations in signoff/, in a run of `.ci/run` on commit e074197 in a fresh clone with an empty HOME, which took 969 s on 8 cores. The regulator run ended SIGNOFF OPEN, because the model agreement row has no model bench yet (it is listed in signoff/pending), and the standby OTA and divider runs ended SIGNOFF PASS.
 
 Every row of the regulator configuration simulates the standby OTA and the divider from their extracted layouts (capacitance only) and the other six cells from their schematics. signoff marks such a row "met on the schematic", because some of its cells are schematics. The divider's step-error row involves the divider alone and is marked "met", since it comes from the extracted layout only.
 
