@@ -8,7 +8,7 @@ CROSSINGS := build/crossings
 CROSSINGS_CONFIG := benches/crossings.toml
 CROSSINGS_BENCHES := startup loop_standby regulation loop_active handover divider mode powerup wake
 
-.PHONY: all netlists layout pictures test test-tcl signoff cycle crossings crossings-doc clean
+.PHONY: all netlists layout model pictures test test-tcl signoff cycle crossings crossings-doc clean
 
 all: netlists
 
@@ -18,6 +18,13 @@ netlists: $(NETLISTS)
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
+	@test -s $@
+
+model: build/model/tnr_standby.osdi
+
+build/model/%.osdi: model/%.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 	@test -s $@
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -48,7 +55,7 @@ test-tcl:
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # every configuration runs even when one fails, and the target fails after
-signoff: netlists layout
+signoff: netlists layout model
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # the deck describes each level it measured in its own log
