@@ -42,6 +42,14 @@ proc trim::code {value} {
     return [expr {int($value)}]
 }
 
+proc trim::positive {text name} {
+    set value [number $text]
+    if {$value <= 0} {
+        error "$name must be above zero: $text"
+    }
+    return $value
+}
+
 proc trim::clamp {value} {
     variable last_code
     if {![string is integer -strict $value]} {
@@ -107,6 +115,30 @@ proc trim::worst_error {readings} {
         set worst [expr {max($worst, [error_of $reading])}]
     }
     return $worst
+}
+
+# A tester takes the time constant as the time that a one-code rise takes
+# to cover 63 percent of its step, and the falling slew from a one-code
+# fall, both with the load applied. The output only sources current, so a
+# fall is pulled down by the load and the divider alone. It ramps at the
+# falling slew over the whole change, and the loop then settles the lag
+# that it keeps behind a ramp, the slew times its time constant, to within
+# half a step. A rise is driven by the pass device and settles as the loop
+# does, in tau ln(change / tolerance), which is never longer, so the wait
+# covers a change of that size in either direction.
+proc trim::settling_wait {codes time_constant falling_slew step} {
+    variable last_code
+    if {![regexp {^[1-9][0-9]?$} $codes] || $codes > $last_code} {
+        error "not a code change: \"$codes\""
+    }
+    set tau [positive $time_constant "the time constant"]
+    set slew [positive $falling_slew "the falling slew"]
+    set step [positive $step "the step"]
+
+    set change [expr {$codes * $step}]
+    set tolerance [expr {$step / 2}]
+    set lag [expr {$slew * $tau}]
+    return [expr {$change / $slew + $tau * log(max(1.0, $lag / $tolerance))}]
 }
 
 proc trim::levels {code} {

@@ -4,6 +4,7 @@ set project [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $project tests cases]
 source [file join $project tcl trim.tcl]
 source [file join $project benches trim.tcl]
+source [file join $project benches trim_settling.tcl]
 
 proc case_text {name} {
     set handle [open [file join $::cases $name]]
@@ -190,6 +191,94 @@ tcltest::test worst-5 {no readings fail} -body {
 tcltest::test worst-6 {a garbled reading fails} -body {
     trim::worst_error {1.801 oops 1.799}
 } -returnCodes error -match glob -result {not a finite number*}
+
+# settling wait
+
+tcltest::test settling-1 {a fall of 31 codes ramps 116.25 mV at 1.1 V/s} -body {
+    near [trim::settling_wait 31 40e-6 1.1 3.75e-3] 0.10568181818181818 1e-12
+} -result 1
+
+tcltest::test settling-2 {one code takes a 31st of the largest change} -body {
+    near [trim::settling_wait 1 40e-6 1.1 3.75e-3] 3.409090909090909e-3 1e-15
+} -result 1
+
+tcltest::test settling-3 {a slow loop adds the settling of its 15 mV lag to within 1.5 mV} -body {
+    near [trim::settling_wait 31 10e-3 1.5 3e-3] [expr {0.062 + 10e-3 * log(10)}] 1e-12
+} -result 1
+
+tcltest::test settling-4 {a lag under half a step adds nothing, so a faster loop waits as long} -body {
+    expr {[trim::settling_wait 31 1e-6 1.1 3.75e-3] == [trim::settling_wait 31 40e-6 1.1 3.75e-3]}
+} -result 1
+
+foreach {index arguments} {
+    5 {0 40e-6 1.1 3.75e-3}
+    6 {32 40e-6 1.1 3.75e-3}
+    7 {-31 40e-6 1.1 3.75e-3}
+    8 {31.0 40e-6 1.1 3.75e-3}
+    9 {031 40e-6 1.1 3.75e-3}
+    10 {{} 40e-6 1.1 3.75e-3}
+    11 {31 0 1.1 3.75e-3}
+    12 {31 -40e-6 1.1 3.75e-3}
+    13 {31 nan 1.1 3.75e-3}
+    14 {31 {40 us} 1.1 3.75e-3}
+    15 {31 40e-6 -1.1 3.75e-3}
+    16 {31 40e-6 0 3.75e-3}
+    17 {31 40e-6 {} 3.75e-3}
+    18 {31 40e-6 inf 3.75e-3}
+    19 {31 40e-6 1.1 0}
+    20 {31 40e-6 1.1 -3.75e-3}
+    21 {31 40e-6 1.1 oops}
+} {
+    tcltest::test settling-$index "no wait from [list $arguments]" -body {
+        trim::settling_wait {*}$arguments
+    } -returnCodes error -match regexp -result {not a code change|must be above zero|not a finite number}
+}
+
+tcltest::test settling-22 {a missing input fails} -body {
+    trim::settling_wait 31 40e-6 1.1
+} -returnCodes error -match glob -result {wrong # args*}
+
+tcltest::test settling-23 {the fall is the worse, given last} -body {
+    near [settling::worst_error {rise 0.2e-3 fall -1.1e-3}] 1.1e-3 1e-15
+} -result 1
+
+tcltest::test settling-24 {the fall is the worse, given first} -body {
+    near [settling::worst_error {fall -1.1e-3 rise 0.2e-3}] 1.1e-3 1e-15
+} -result 1
+
+tcltest::test settling-25 {the rise is the worse, given first} -body {
+    near [settling::worst_error {rise 1.3e-3 fall -0.4e-3}] 1.3e-3 1e-15
+} -result 1
+
+tcltest::test settling-26 {the rise is the worse, given last} -body {
+    near [settling::worst_error {fall -0.4e-3 rise 1.3e-3}] 1.3e-3 1e-15
+} -result 1
+
+tcltest::test settling-27 {no errors fail} -body {
+    settling::worst_error {}
+} -returnCodes error -result {no settling errors to take a worst from}
+
+tcltest::test settling-28 {a garbled error fails} -body {
+    settling::worst_error {rise 0.2e-3 fall {}}
+} -returnCodes error -match glob -result {not a finite number*}
+
+tcltest::test settling-29 {the largest change sets every bit at once, 10 ns after the edge} -body {
+    settling::edge_commands 0 31
+} -result [list \
+    {alter @vtrim0[pwl] = [ 0 0 0.001 0 0.00100001 1.8 ]} \
+    {alter @vtrim1[pwl] = [ 0 0 0.001 0 0.00100001 1.8 ]} \
+    {alter @vtrim2[pwl] = [ 0 0 0.001 0 0.00100001 1.8 ]} \
+    {alter @vtrim3[pwl] = [ 0 0 0.001 0 0.00100001 1.8 ]} \
+    {alter @vtrim4[pwl] = [ 0 0 0.001 0 0.00100001 1.8 ]}]
+
+tcltest::test settling-30 {the one-code fall releases bit 0 alone} -body {
+    settling::edge_commands 17 16
+} -result [list \
+    {alter @vtrim0[pwl] = [ 0 1.8 0.001 1.8 0.00100001 0 ]} \
+    {alter @vtrim1[pwl] = [ 0 0 0.001 0 0.00100001 0 ]} \
+    {alter @vtrim2[pwl] = [ 0 0 0.001 0 0.00100001 0 ]} \
+    {alter @vtrim3[pwl] = [ 0 0 0.001 0 0.00100001 0 ]} \
+    {alter @vtrim4[pwl] = [ 0 1.8 0.001 1.8 0.00100001 1.8 ]}]
 
 # pin levels
 
