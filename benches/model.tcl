@@ -329,7 +329,7 @@ proc model::divider_spread {} {
 }
 
 # model parameters from the block runs
-proc model::parameters {divider pass ota offsets ratios} {
+proc model::parameters {divider pass ota} {
     variable temperatures
     variable supplies
     variable vref
@@ -453,15 +453,23 @@ proc model::parameters {divider pass ota offsets ratios} {
     dict set parameters ota_out_low [dict get $ota $corner_temp bottom]
     dict set parameters load $bench::trim_load
 
-    # spreads
+    return $parameters
+}
+
+# spreads of the offset and the ratio error, from the mismatch runs
+proc model::spreads {parameters} {
+    set offsets [ota_spread [dict get $parameters ota_balance]]
+    set ratios [divider_spread]
     set ratio_sigma [expr {[sigma $ratios] / [mean $ratios]}]
+    if {[sigma $offsets] == 0 || $ratio_sigma == 0} {
+        error "the mismatch runs drew no spread"
+    }
     set top_share [expr {[dict get $parameters divider_top] / ([dict get $parameters divider_top] \
         + [dict get $parameters divider_bottom] + [dict get $parameters segment4])}]
-    set spreads [dict create \
+    return [dict create \
         offset_sigma [sigma $offsets] \
         ratio_sigma $ratio_sigma \
         ratio_error_sigma [expr {$ratio_sigma / $top_share}]]
-    return [list $parameters $spreads]
 }
 
 proc model::card {parameters} {
@@ -696,48 +704,57 @@ proc model::trim_yield {parameters spreads} {
     for {set k 1} {$k <= $yield_samples} {incr k} {
         set error [dict get $worst $k]
         lappend errors $error
-        puts [format "yield sample %d: trimmed error %.4f mV, code %d" $k [expr {$error * 1e3}] [dict get $codes $k]]
+        puts [format "yield sample %d: trimmed error %.4f mV" $k [expr {$error * 1e3}]]
     }
     return [dict create errors $errors untrimmed $untrimmed \
         yield [yield_percent $errors $yield_window]]
 }
 
-proc model::run {} {
+proc model::setup {} {
     variable folder
     variable header
     variable netlist
     variable vref
-
     set folder [bench::setting SIGNOFF_DIR]
     set header [file normalize [bench::setting SIGNOFF_HEADER]]
     set netlist [file normalize [bench::setting SIGNOFF_NETLIST]]
     set vref [trim::number [bench::setting SIGNOFF_VREF]]
-    set vdd [trim::number [bench::setting SIGNOFF_VDD]]
-    set temp [trim::number [bench::setting SIGNOFF_TEMP]]
+}
 
-    # blocks
+# block runs at every temperature of the verification points
+proc model::characterise {} {
     set divider [divider]
     set divider_current [dict create]
-    foreach corner_temp $model::temperatures {
-        dict set divider_current $corner_temp [dict get $divider $corner_temp open_current]
+    foreach temp $model::temperatures {
+        dict set divider_current $temp [dict get $divider $temp open_current]
     }
     set pass [pass $divider_current]
     set levels [dict create]
-    foreach corner_temp $model::temperatures {
-        set points [dict get $pass $corner_temp 3.0 points]
-        dict set levels $corner_temp balance [dict get $pass $corner_temp 3.0 balance]
-        dict set levels $corner_temp light [lindex $points 0 1]
-        dict set levels $corner_temp heavy [lindex $points end 1]
-        dict set pass $corner_temp 3.0 light [lindex $points 0 1]
-        dict set pass $corner_temp 3.0 heavy [lindex $points end 1]
+    foreach temp $model::temperatures {
+        set points [dict get $pass $temp 3.0 points]
+        dict set levels $temp balance [dict get $pass $temp 3.0 balance]
+        dict set levels $temp light [lindex $points 0 1]
+        dict set levels $temp heavy [lindex $points end 1]
+        dict set pass $temp 3.0 light [lindex $points 0 1]
+        dict set pass $temp 3.0 heavy [lindex $points end 1]
     }
-    set ota [ota $levels]
-    set offsets [ota_spread [dict get $levels $bench::trim_temp balance]]
-    set ratios [divider_spread]
-    lassign [parameters $divider $pass $ota $offsets $ratios] parameters spreads
+    set parameters [parameters $divider $pass [ota $levels]]
     dict for {name value} $parameters {
         puts [format "parameter %s = %.6g" $name $value]
     }
+    puts [format "ota_gain_db = %.3f" [expr {20 * log10([dict get $parameters ota_gain])}]]
+    puts [format "ota_gm_us = %.4f" [expr {[dict get $parameters ota_gm] * 1e6}]]
+    puts [format "ota_offset_mv = %.4f" [expr {[dict get $parameters ota_offset] * 1e3}]]
+    puts [format "ota_tail_na = %.2f" [expr {[dict get $parameters ota_tail] * 1e9}]]
+    return $parameters
+}
+
+proc model::run {} {
+    setup
+    set vdd [trim::number [bench::setting SIGNOFF_VDD]]
+    set temp [trim::number [bench::setting SIGNOFF_TEMP]]
+    set parameters [characterise]
+    set spreads [spreads $parameters]
 
     # transistors at nominal
     bench::begin
@@ -762,10 +779,6 @@ proc model::run {} {
 
     set yield [trim_yield $parameters $spreads]
 
-    puts [format "ota_gain_db = %.3f" [expr {20 * log10([dict get $parameters ota_gain])}]]
-    puts [format "ota_gm_us = %.4f" [expr {[dict get $parameters ota_gm] * 1e6}]]
-    puts [format "ota_offset_mv = %.4f" [expr {[dict get $parameters ota_offset] * 1e3}]]
-    puts [format "ota_tail_na = %.2f" [expr {[dict get $parameters ota_tail] * 1e9}]]
     puts [format "offset_sigma_mv = %.4f" [expr {[dict get $spreads offset_sigma] * 1e3}]]
     puts [format "ratio_sigma_ppm = %.2f" [expr {[dict get $spreads ratio_sigma] * 1e6}]]
     puts [format "transistor_code = %d" $code]
@@ -776,8 +789,22 @@ proc model::run {} {
     puts [format "yield_percent = %.2f" [dict get $yield yield]]
 }
 
-proc model::main {} {
-    if {[catch {run} message]} {
+# the block runs alone, for rows on the parameters
+proc model::run_parameters {} {
+    setup
+    characterise
+}
+
+proc model::main {arguments} {
+    switch -- $arguments {
+        {} {set body run}
+        parameters {set body run_parameters}
+        default {
+            puts stderr "error: unknown arguments: $arguments"
+            exit 1
+        }
+    }
+    if {[catch {$body} message]} {
         foreach channel [list $model::channel $bench::channel] {
             if {$channel ne {}} {
                 session::abandon $channel
@@ -790,5 +817,5 @@ proc model::main {} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    model::main
+    model::main $argv
 }

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work, by reading and hand calculation from the kit's model cards, and a second reading of the plan added two cases. The first built circuit was then reviewed by simulation of its schematic netlists, and the changed plan once more by reading, which added the cases from power-up with STATE tied to VOUT onwards. Each case below is kept with its fix and with the bench or test that covers it. A case whose cover is not built yet is listed in signoff/pending.
+The plan was reviewed against the specification before design work, by reading and hand calculation from the kit's model cards, and a second reading of the plan added two cases. The first built circuit was then reviewed by simulation of its schematic netlists, and the changed plan once more by reading, which added the cases from power-up with STATE tied to VOUT onwards. Each case below is kept with its fix and with the bench or test that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +30,7 @@ The plan was reviewed against the specification before design work, by reading a
    * - The model and the transistors each pick their own code, and neighbouring picks differ by nearly a step, against a 3 mV agreement limit.
      - moderate
      - The model is compared at the code that the transistors picked, and its own pick is reported apart.
-     - The model bench, not built yet, listed in signoff/pending.
+     - The model bench prints model.error_mv at the transistors' code for the row model_agreement, and the two picks and their difference apart, at every corner.
    * - The output only sources current, so after an overshoot VOUT decays for seconds and a transient Iq reads low. A long transient with no largest step also costs hours.
      - moderate
      - Transients other than cycle and startup start from a checked operating point, set their largest step, and fail where the capacitor current in their averaging window exceeds 8 nA.
@@ -38,7 +38,7 @@ The plan was reviewed against the specification before design work, by reading a
    * - A most significant trim segment of 8 units in place of 16 shifts the untrimmed output by 30 mV, which no longer breaks the 40 mV row, so that fault would not be caught.
      - moderate
      - The planted circuit fault is a tail-mirror ratio slip in tnr_bias instead.
-     - The fault entry, not built yet, listed in signoff/pending.
+     - The fault entries standby_tail_ratio_iq and standby_tail_ratio_gain, which must fail standby_iq and the project row standby_ota_gain on the model's gain parameter.
    * - At ff_hot and no load in active mode, a bleed of only twice the pass current at OAS = VIN moves OAS about 30 mV below VIN, where a strong-inversion mirror load is in deep triode. VOUT then settles high, and after 100 ms of idle, 50 ms of standby and a 10 mA step it falls about 60 mV from its pre-step value.
      - serious
      - The bleed exceeds the pass current with OAS one mirror saturation voltage below VIN, and the active mirror load is sized for a small saturation voltage.
