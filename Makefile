@@ -7,8 +7,13 @@ PYTHON_EXE ?= python3
 CROSSINGS := build/crossings
 CROSSINGS_CONFIG := benches/crossings.toml
 CROSSINGS_BENCHES := startup loop_standby regulation loop_active handover divider mode powerup wake
+CURVES := build/curves
+CURVES_CONFIG := benches/curves.toml
+CURVES_BENCHES := loop_standby loop_active psrr handover wake powerup curve_load curve_line curve_trim curve_noise
+PLOT_VENV := build/venv
+PLOT_PYTHON := $(PLOT_VENV)/bin/python
 
-.PHONY: all netlists layout pictures test test-tcl signoff cycle crossings crossings-doc clean
+.PHONY: all netlists layout pictures test test-tcl signoff cycle crossings crossings-doc curves curves-yield clean
 
 all: netlists
 
@@ -67,6 +72,25 @@ crossings: netlists
 
 crossings-doc:
 	tclsh tcl/crossings.tcl --document doc/crossings.rst $(CROSSINGS)/results.rst
+
+$(PLOT_VENV)/matplotlib.installed:
+	python3 -m venv $(PLOT_VENV)
+	$(PLOT_PYTHON) -m pip install --quiet matplotlib==3.11.2
+	touch $@
+
+# as with the crossings, the script decides: it fails on any run that gave
+# no value or no curve, and signoff sim's log says why
+curves: netlists layout $(PLOT_VENV)/matplotlib.installed
+	rm -rf $(CURVES)
+	mkdir -p $(CURVES)
+	signoff sim $(CURVES_CONFIG) $(CURVES_BENCHES) -j 2 --out $(CURVES)/runs > $(CURVES)/sim.log 2>&1 || true
+	$(PLOT_PYTHON) doc/curves.py runs $(CURVES)/runs doc \
+		|| { grep -E 'not measured|Error' $(CURVES)/sim.log; exit 1; }
+
+# the log of the model bench, whose samples print their trimmed error
+curves-yield: $(PLOT_VENV)/matplotlib.installed
+	@test -n "$(YIELD_LOG)" || { echo "curves-yield: set YIELD_LOG to the model bench's run.log"; exit 1; }
+	$(PLOT_PYTHON) doc/curves.py yield $(YIELD_LOG) doc
 
 clean:
 	rm -rf build

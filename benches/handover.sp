@@ -21,6 +21,9 @@ xdut vin 0 vout vref state trim0 trim1 trim2 trim3 trim4 tnr_regulator
 op
 .include operating_point_check.control
 tran 10n 130u 0 20n
+set wr_singlescale
+set wr_vecnames
+wrdata handover.txt v(state) v(vout)
 meas tran cap_a avg i(vsense) from=1u to=10u
 let cap_current_na = cap_a*1e9
 print cap_current_na

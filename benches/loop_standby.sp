@@ -40,6 +40,9 @@ ac dec 40 0.01 100meg
 let gain = -v(fb)/v(fbo)
 let gain_db = db(gain)
 let phase_deg = 180/pi*cph(gain)
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.txt gain_db phase_deg
 meas ac crossover_hz when gain_db=0
 meas ac crossing_phase find phase_deg when gain_db=0
 let pm_deg = 180 + crossing_phase

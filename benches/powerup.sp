@@ -23,10 +23,13 @@ xdut vin 0 vout vref state trim0 trim1 trim2 trim3 trim4 tnr_regulator
 .include $ROOT/spice/tnr_regulator.spice
 
 .csparam connection = {state_connection}
-.save v(vout) v(state) v(xdut.act) v(xdut.xbias.vr) i(vsupply)
+.save v(vin) v(vout) v(state) v(xdut.act) v(xdut.xbias.vr) i(vsupply)
 
 .control
 tran 100n 40m 0 2u
+set wr_singlescale
+set wr_vecnames
+wrdata powerup.txt v(vin) v(vout)
 let reference = 1000*v(xdut.xbias.vr)
 meas tran reference_mv avg reference from=30m to=40m
 meas tran vout_v find v(vout) at=40m

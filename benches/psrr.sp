@@ -19,13 +19,17 @@ xdut vin 0 vout vref state trim0 trim1 trim2 trim3 trim4 tnr_regulator
 
 .control
 set worst = 1000
+set wr_singlescale
+set wr_vecnames
 foreach load 0.1u 50u
   alterparam iload = $load
   reset
   op
   .include operating_point_check.control
-  ac dec 10 100 10k
+  ac dec 10 1 1meg
   meas ac rejection_db find vdb(vout) at=1k
+  let psrr_db = -vdb(vout)
+  wrdata psrr_{$load}.txt psrr_db
   let point_psrr_db = -rejection_db
   echo "load $load"
   print point_psrr_db

@@ -22,6 +22,9 @@ xdut vin 0 vout vref state trim0 trim1 trim2 trim3 trim4 tnr_regulator
 op
 .include operating_point_check.control
 tran 20n 240m 0 20u
+set wr_singlescale
+set wr_vecnames
+wrdata wake.txt v(state) v(vout)
 meas tran cap_a avg i(vsense) from=1u to=10u
 let cap_current_na = cap_a*1e9
 print cap_current_na

@@ -110,6 +110,8 @@ signoff judges every figure against the locked limits of the specification. What
 | `make test-tcl` | the Tcl tests of the trim procedure and the crossing table |
 | `make test` | the Tcl tests, then `signoff run` on every configuration in signoff/ |
 | `make crossings` | each block's shortest bench at the four corner crossings, outside CI (see doc/crossings.rst) |
+| `make curves` | the typical curves of the datasheet and the output noise of both modes, drawn by doc/curves.py into doc/curve_*.png from the benches of benches/curves.toml, outside CI |
+| `make curves-yield YIELD_LOG=...` | the trim yield histogram doc/curve_yield.png, from the log of the model bench |
 | `make pictures` | the layout pictures in doc/, drawn by layout/picture.py |
 
 ## Layout
