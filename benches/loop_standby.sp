@@ -25,7 +25,8 @@ xactive_pass vin vout pga act tnr_active_pass
 xdivider vout fb 0 trim0 trim1 trim2 trim3 trim4 tnr_divider
 
 * loop break, closed at DC
-lbreak fb fbo 1e6
+* 1e6 H loaded the 2 Mohm FB node below about 10 Hz, so the break is far larger
+lbreak fb fbo 1e12
 cinject fbo inject 1
 vinject inject 0 dc 0 ac 1
 
