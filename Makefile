@@ -3,6 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/regulator.toml
+VALUES ?= build/signoff/regulator/spec/values.csv
 PYTHON_EXE ?= python3
 CROSSINGS := build/crossings
 CROSSINGS_CONFIG := benches/crossings.toml
@@ -13,7 +14,7 @@ CURVES_BENCHES := loop_standby loop_active psrr handover wake powerup curve_load
 PLOT_VENV := build/venv
 PLOT_PYTHON := $(PLOT_VENV)/bin/python
 
-.PHONY: all netlists layout model pictures test test-tcl signoff cycle crossings crossings-doc curves curves-yield clean
+.PHONY: all netlists layout model pictures test test-tcl signoff cycle crossings crossings-doc curves curves-yield datasheet clean
 
 all: netlists
 
@@ -76,6 +77,11 @@ crossings: netlists
 	signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) -j 2 --out $(CROSSINGS)/runs > $(CROSSINGS)/sim.log 2>&1 || true
 	tclsh tcl/crossings.tcl $(CROSSINGS_CONFIG) $(CROSSINGS)/runs/spec/values.csv $(CROSSINGS) $(CONFIG) signoff/regulator.limits.toml \
 		|| { grep -E 'not measured|error|Error' $(CROSSINGS)/sim.log; exit 1; }
+
+# the electrical characteristics of doc/datasheet.rst, from the values of a signoff run
+datasheet:
+	@test -n "$(RUN)" || { echo "datasheet: set RUN to the name of the run that wrote VALUES"; exit 1; }
+	tclsh tcl/datasheet.tcl $(VALUES) "$(RUN)" doc/electrical.rst
 
 crossings-doc:
 	tclsh tcl/crossings.tcl --document doc/crossings.rst $(CROSSINGS)/results.rst

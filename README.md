@@ -97,7 +97,9 @@ The project needs these tools on the machine:
 | Magic | the layouts of the standby OTA and the divider, and their extraction |
 | Netgen | LVS, run by signoff |
 | KLayout | DRC, run by signoff, and the layout pictures (Python with the klayout module) |
-| tclsh with tcllib | the trim procedure, the command benches and the tests |
+| OpenVAF | compiles the Verilog-A model into build/model for ngspice |
+| tclsh with tcllib | the trim procedure, the command benches, the datasheet table and the tests |
+| Python 3 with venv | the typical curves (matplotlib from PyPI, in build/venv) and the layout pictures |
 | the SKY130 kit under PDK_ROOT | sky130A with its xschem, Magic and ngspice files |
 
 signoff judges every figure against the locked limits of the specification. What is not met or not built yet is listed in signoff/pending, which CI prints.
@@ -106,13 +108,15 @@ signoff judges every figure against the locked limits of the specification. What
 |---|---|
 | `make netlists` | netlists of the xschem schematics into build/netlist |
 | `make layout` | GDS of the standby OTA and the divider into build/layout, from their Magic scripts |
+| `make model` | the Verilog-A model compiled by OpenVAF into build/model/tnr_standby.osdi |
 | `make cycle` | the main job: power-up from VIN = 0, standby, active with 10 mA, standby again, at typical, with each level printed in volts |
-| `make test-tcl` | the Tcl tests of the trim procedure and the crossing table |
+| `make test-tcl` | the Tcl tests of the trim procedure, the settling wait, the model's fits and the crossing table |
 | `make test` | the Tcl tests, then `signoff run` on every configuration in signoff/ |
 | `make crossings` | each block's shortest bench at the four corner crossings, outside CI (see doc/crossings.rst) |
 | `make curves` | the typical curves of the datasheet and the output noise of both modes, drawn by doc/curves.py into doc/curve_*.png from the benches of benches/curves.toml, outside CI |
 | `make curves-yield YIELD_LOG=...` | the trim yield histogram doc/curve_yield.png, from the log of the model bench |
 | `make pictures` | the layout pictures in doc/, drawn by layout/picture.py |
+| `make datasheet RUN=...` | doc/electrical.rst, the datasheet's electrical characteristics, from the values of a signoff run |
 
 ## Layout
 
