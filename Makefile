@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/regulator.toml
-VALUES ?= build/signoff/regulator/spec/values.csv
+VALUES ?= build/signoff
 PYTHON_EXE ?= python3
 CROSSINGS := build/crossings
 CROSSINGS_CONFIG := benches/crossings.toml
@@ -81,7 +81,7 @@ crossings: netlists
 # the electrical characteristics of doc/datasheet.rst, from the values of a signoff run
 datasheet:
 	@test -n "$(RUN)" || { echo "datasheet: set RUN to the name of the run that wrote VALUES"; exit 1; }
-	tclsh tcl/datasheet.tcl $(VALUES) "$(RUN)" doc/electrical.rst
+	tclsh tcl/datasheet.tcl "$(RUN)" doc/electrical.rst $(foreach name,regulator tnr_divider tnr_standby_ota,$(name)=$(VALUES)/$(name)/spec/values.csv)
 
 crossings-doc:
 	tclsh tcl/crossings.tcl --document doc/crossings.rst $(CROSSINGS)/results.rst

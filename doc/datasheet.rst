@@ -139,24 +139,69 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-@ELECTRICAL_INTRODUCTION@
+The figures below are those of the CI run of commit 0c92b32, a run of `.ci/run` in a fresh clone with an empty HOME that ended SIGNOFF PASS on all three configurations. Least and greatest cover the three corners (tt at 3.0 V and 27 C, ss_cold at 2.2 V and 0 C with high resistor and capacitor corners, ff_hot at 4.0 V and 70 C with low ones) and each row's own loads, supplies and mismatch samples. Typical is the worst figure at tt, and a row that does not run at tt shows "not run" there. For the untrimmed error and the OTA offset, least and greatest are the bounds at 3 sigma about the mean. The limits are those of the specification and of the project's own rows in signoff/, and every one of them is met in that run.
 
 .. include:: electrical.rst
 
 Output noise
 ------------
 
-@NOISE@
+The output noise is an estimate from .noise at the operating point, because ngspice devices are silent in transient. Integrated from 10 Hz to 100 kHz at tt and code 16, it is 10.7 uV rms in standby at 0.1 uA and 64.9 uV rms in active mode at 10 mA (curve_noise bench of `make curves`, schematic with the standby OTA and divider extracted). The standby figure is 90 percent the standby OTA's flicker noise, and the active figure 72 percent the divider's thermal noise, which the high-impedance divider sized for standby current sets. Both include the bench's 10 kohm in front of VREF (0.24 uV and 4.8 uV rms) and leave out the noise of the reference itself.
 
 Typical curves
 --------------
 
-@CURVES@
+The curves below were drawn by doc/curves.py from the printed output of `make curves` (benches/curves.toml) on the sources of commit 0c92b32, at code 16 on the schematic with the standby OTA and divider extracted. The yield histogram was drawn by the same script from the model bench's log of the CI run named above.
+
+.. image:: curve_load_regulation.png
+   :alt: standby and active load regulation
+
+Load regulation at the three corners. The standby output moves 0.28 mV to 0.47 mV per decade of load from 0.1 uA to 50 uA, and the active output 0.87 mV to 1.11 mV per mA up to 10 mA.
+
+.. image:: curve_line_regulation.png
+   :alt: line regulation
+
+Line regulation at tt, in standby at 0.1 uA and in active mode at 10 mA.
+
+.. image:: curve_handover.png
+   :alt: handover and return to standby
+
+The handover at tt (STATE rises, the load steps from 0.1 uA to 10 mA 20 us later) and the return to standby at 0.1 uA after a short and a long active period.
+
+.. image:: curve_powerup.png
+   :alt: power-up with STATE low and tied to VOUT
+
+Power-up from a 100 us ramp of VIN at tt, with STATE low and with STATE tied to VOUT. With STATE tied, the regulator passes into active mode at about 1.37 V, and the wide pass device then charges the output capacitor with a supply peak of 76.7 mA. No row limits that peak.
+
+.. image:: curve_loop_gain.png
+   :alt: loop gain and phase of both loops
+
+Loop gain and phase of both loops at tt, at the two loads of their benches.
+
+.. image:: curve_psrr.png
+   :alt: standby PSRR against frequency
+
+Standby supply rejection at tt, at 0.1 uA and 50 uA.
+
+.. image:: curve_trim.png
+   :alt: output against trim code
+
+Standby output against trim code at tt, 3.0 V and 5 uA. The mean step is 3.70 mV, and the range runs from -58 mV to +57 mV.
+
+.. image:: curve_noise.png
+   :alt: output noise density of both modes
+
+Output noise density of both modes at tt, from .noise.
+
+.. image:: curve_yield.png
+   :alt: trimmed error histogram of the model samples
+
+Worst trimmed error of each of the 1,000 model samples at tt over the verification points. The worst point sets the sign of each sample, which splits the histogram in two.
 
 Mode control
 ------------
 
-STATE low selects the standby regulator and STATE high the active one. The input has hysteresis, and ACT and ACTB always swing from rail to rail, so that no level of STATE leaves both loops partly on. @STATE_THRESHOLDS@ A floating STATE is held low by the pull-down, and the regulator stays in standby.
+STATE low selects the standby regulator and STATE high the active one. The input has hysteresis, and ACT and ACTB always swing from rail to rail, so that no level of STATE leaves both loops partly on. Over the three corners the rising threshold lies between 1.32 V and 1.39 V and the falling threshold between 0.92 V and 0.97 V, and the pull-down draws 14 nA to 34 nA with STATE at 1.8 V (mode bench in the CI run of commit 0c92b32). A floating STATE is held low by the pull-down, and the regulator stays in standby.
 
 The node must follow two timing rules, because each regulator holds its own load range only.
 
@@ -178,7 +223,7 @@ Trim procedure
 
 The output is trimmed once, at 27 C and 3.0 V with a 5 uA load, by the procedure in tcl/trim.tcl (trim::search). It sets code 16 and reads the output, takes the step as 3.75 mV times the reading over 1.8 V, and predicts the code that brings the output nearest to 1.8 V. It then reads the predicted code and its neighbour on the side of the residual, keeps the closer of the two and verifies it.
 
-After every code change the tester waits before it reads, because the output only sources current and a falling output is pulled down by the load and the divider alone. trim::settling_wait gives the wait for a change of N codes from two readings taken on the part with the load applied: the time constant, as the time that a one-code rise takes to cover 63 percent of its step, and the falling slew of a one-code fall. The wait is the change divided by the falling slew, plus the time constant times the logarithm of the lag behind the ramp over half a step where that lag exceeds half a step. @SETTLING@
+After every code change the tester waits before it reads, because the output only sources current and a falling output is pulled down by the load and the divider alone. trim::settling_wait gives the wait for a change of N codes from two readings taken on the part with the load applied: the time constant, as the time that a one-code rise takes to cover 63 percent of its step, and the falling slew of a one-code fall. The wait is the change divided by the falling slew, plus the time constant times the logarithm of the lag behind the ramp over half a step where that lag exceeds half a step. For the largest change of 31 codes the wait is 104.7 ms to 105.5 ms over the three corners, from time constants of 47 us to 126 us and falling slews of 1.10 mV to 1.11 mV per ms at each corner's own supply and temperature. At the end of that wait both changes, 0 to 31 and 31 to 0, lie within 0.0005 mV of their settled outputs against half a step (trim_settling bench in the CI run of commit 0c92b32, on the transistors). A tester that waits for the change it makes, rather than for 31 codes, can take a shorter wait from the same procedure.
 
 Layout
 ------
@@ -210,7 +255,7 @@ The standby OTA's input pair is eight fingers in a common-centroid pattern (ABBA
 Model
 -----
 
-model/tnr_standby.va is a Verilog-A model of the standby loop and the trim divider for DC trim and yield runs. The OTA is a transconductance with finite gain, an input offset, a balance level and soft output limits. The pass PMOS follows a forward and reverse interpolation from weak to strong inversion with channel-length modulation, and the divider is its segments, the closed switches in parallel with them and a ratio error on the fixed top. Each temperature dependence is a polynomial about 27 C. The model bench (benches/model.tcl) takes every parameter from block runs of the extracted OTA and divider and the pass device at the run's own corner, at 0 C, 27 C and 70 C, and the offset and ratio spreads from 30 mismatched copies of each. @MODEL@
+model/tnr_standby.va is a Verilog-A model of the standby loop and the trim divider for DC trim and yield runs. The OTA is a transconductance with finite gain, an input offset, a balance level and soft output limits. The pass PMOS follows a forward and reverse interpolation from weak to strong inversion with channel-length modulation, and the divider is its segments, the closed switches in parallel with them and a ratio error on the fixed top. Each temperature dependence is a polynomial about 27 C. The model bench (benches/model.tcl) takes every parameter from block runs of the extracted OTA and divider and the pass device at the run's own corner, at 0 C, 27 C and 70 C, and the offset and ratio spreads from 30 mismatched copies of each. In the CI run of commit 0c92b32 the model's trimmed output lies within 0.60 mV to 0.71 mV of the transistors' over the trim bench's verification points at the transistors' code, and the model and the transistors both picked code 16 at every corner. The block runs gave a standby OTA gain of 57.7 dB to 57.9 dB, an input offset spread of 1.44 mV at one sigma and a divider ratio spread of 267 ppm at one sigma. Of the 1,000 trimmed model samples at each corner, every one lies within 10 mV, and the largest trimmed error is 2.75 mV.
 
 Not verified
 ------------

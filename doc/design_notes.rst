@@ -161,14 +161,14 @@ In one CI run, sample 20 at ff_hot gave an active level of -406 mV on the trim b
 Model operating point above the supply
 --------------------------------------
 
-The first Verilog-A model multiplied the pass current by one plus lambda times the signed source-drain voltage. At 4.0 V and at the trim point the model bench's operating point settled with VOUT at 12.7 V, where the drain voltage of minus 1/lambda cancels the pass current, and the model picked code 0 (model bench at tt, extracted core). The modulation now uses the magnitude of the drain voltage, as a law that is symmetric in source and drain must, and the model's outputs lie within 0.71 mV of the transistors' at every corner.
+The first Verilog-A model multiplied the pass current by one plus lambda times the signed source-drain voltage. At 4.0 V and at the trim point the model bench's operating point settled with VOUT at 12.7 V, where the drain voltage of minus 1/lambda cancels the pass current, and the model picked code 0 (model bench at tt, extracted core). The modulation now uses the magnitude of the drain voltage, as a law that is symmetric in source and drain must, and the model's trimmed outputs lie within 0.60 mV to 0.71 mV of the transistors' over the three corners (model bench in the CI run of commit 0c92b32).
 
 Model block runs slowed by gmin stepping
 ----------------------------------------
 
-The first OTA block deck swept the feedback input in 0.2 mV steps with a DC sweep, and every point of the sweep fell back to gmin stepping, so the deck took 4.5 minutes at one corner. The input that nulls the output current is now found from three operating points in one session (two 1 mV apart and one at the interpolated null), because the current is close to linear there. The OTA runs take about 2 s for every temperature and supply.
+The first OTA block deck swept the feedback input in 0.2 mV steps with a DC sweep, and every point of the sweep fell back to gmin stepping, so the deck took 4.5 minutes at one corner. The input that nulls the output current is now found from three operating points in one session (two 1 mV apart and one at the interpolated null), because the current is close to linear there. The OTA runs now take about 2 s for every temperature and supply together.
 
 Yield run stalled by its own commands
 -------------------------------------
 
-The first 1,000-sample yield wrote about 5,000 alter commands at once into the ngspice session. ngspice echoes each command, so its output filled the pipe while the bench was still writing, and both processes waited. Commands now go in chunks of 200, each answered before the next, only the trim bits that change are altered, and each response is parsed once. The yield takes under a minute at each corner. Its offsets and ratio errors are drawn from one stream of Tcl's generator, since streams from seeds 1 and 2 of its linear congruential generator are multiples of each other.
+The first 1,000-sample yield wrote about 5,000 alter commands at once into the ngspice session. ngspice echoes each command, so its output filled the pipe while the bench was still writing, and both processes waited. Commands now go in chunks of 200, each answered before the next, only the trim bits that change are altered, and each response is parsed once. The yield now takes under a minute at each corner. Its offsets and ratio errors are drawn from one stream of Tcl's generator, since streams from seeds 1 and 2 of its linear congruential generator are multiples of each other.

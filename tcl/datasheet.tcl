@@ -1,37 +1,41 @@
 package require csv
 
-# Each entry is the row of signoff's values, the parameter's name in the
-# datasheet, its conditions, its sense (max where its limit is an upper one)
-# and where the figure comes from.
+# Each entry is the configuration and row of signoff's values, the
+# parameter's name in the datasheet, its conditions, its sense (max where
+# its limit is an upper one) and where the figure comes from.
 set entries {
-    {standby_iq "Standby quiescent current" "no load, 4.0 V, 27 C" max core}
-    {active_iq "Active quiescent current" "no load, 3.0 V, 27 C" max core}
-    {untrimmed_error "Untrimmed output error" "3 sigma of 30 samples, 3.0 V, 27 C" max core}
-    {trimmed_error "Trimmed output error" "30 samples, 2.2 V to 4.0 V, 0 C to 70 C, 0.1 uA to 50 uA" max core}
-    {function_corners "Output error in regulation" "both modes, light and full load, code 16" max core}
-    {regulation_hot_low "Output error in regulation" "70 C and 2.2 V, code 16" max core}
-    {handover_drop "Handover drop" "10 mA step 20 us after STATE rises" max core}
-    {handover_trimmed "Handover drop" "30 trimmed samples" max core}
-    {active_level_window "Active level below the standby level" "0.1 uA, 30 trimmed samples" min core}
-    {wake_rise "Output rise at a wake" "0.1 uA, code 16" max core}
-    {standby_after_short_active "Output 2 ms after a return to standby" "after 20 us active, distance from 1.8 V" max core}
-    {standby_after_long_active "Output 2 ms after a return to standby" "after 30 ms active, distance from 1.8 V" max core}
-    {standby_phase_margin "Standby loop phase margin" "0.1 uA and 50 uA" min core}
-    {active_phase_margin "Active loop phase margin" "10 uA and 10 mA" min core}
-    {standby_psrr "Standby PSRR" "1 kHz" min core}
-    {pass_leakage "Active pass device leakage" "standby, 70 C, 4.0 V" max core}
-    {bias_startup "Reference start-up" "after a 10 us or 10 ms ramp" max core}
-    {state_hysteresis "STATE hysteresis" "slow sweep through 1 kohm" min core}
-    {state_pulldown "STATE pull-down current" "STATE at 1.8 V" max core}
-    {trim_settling "Settling error at the end of the trim wait" "code 0 to 31 and 31 to 0, 5 uA" max core}
-    {divider_step_error "Trim step error" "all 32 codes" max core}
-    {standby_ota_gain "Standby OTA gain" "3.0 V, 0.1 uA to 60 uA pass-gate levels" min core}
-    {model_agreement "Model against transistors" "trimmed output over the verification points" max model}
-    {model_trim_yield "Trim yield within 10 mV" "1,000 model samples" min model}
+    {regulator standby_iq "Standby quiescent current" "no load, 4.0 V, 27 C" max core}
+    {regulator active_iq "Active quiescent current" "no load, 3.0 V, 27 C" max core}
+    {regulator untrimmed_error "Untrimmed output error" "3 sigma about the mean of 30 samples, 3.0 V, 27 C" max core}
+    {regulator trimmed_error "Trimmed output error" "30 samples, 2.2 V to 4.0 V, 0 C to 70 C, 0.1 uA to 50 uA" max core}
+    {regulator function_corners "Output error in regulation" "both modes, light and full load, code 16" max core}
+    {regulator regulation_hot_low "Output error in regulation" "70 C and 2.2 V, code 16" max core}
+    {regulator handover_drop "Handover drop" "10 mA step 20 us after STATE rises" max core}
+    {regulator handover_trimmed "Handover drop" "30 trimmed samples" max core}
+    {regulator active_level_window "Active level less the standby level" "0.1 uA, 30 trimmed samples" min core}
+    {regulator wake_rise "Output rise at a wake" "0.1 uA, code 16" max core}
+    {regulator standby_after_short_active "Output 2 ms after a return to standby" "after 20 us active, distance from 1.8 V" max core}
+    {regulator standby_after_long_active "Output 2 ms after a return to standby" "after 30 ms active, distance from 1.8 V" max core}
+    {regulator standby_phase_margin "Standby loop phase margin" "0.1 uA and 50 uA" min core}
+    {regulator active_phase_margin "Active loop phase margin" "10 uA and 10 mA" min core}
+    {regulator standby_psrr "Standby PSRR" "1 kHz" min core}
+    {regulator pass_leakage "Active pass device leakage" "standby, 70 C, 4.0 V" max core}
+    {regulator bias_startup "Reference start-up" "after a 10 us or 10 ms ramp" max core}
+    {regulator state_hysteresis "STATE hysteresis" "slow sweep through 1 kohm" min core}
+    {regulator state_pulldown "STATE pull-down current" "STATE at 1.8 V" max core}
+    {regulator trim_settling "Settling error at the end of the trim wait" "code 0 to 31 and 31 to 0, 5 uA" max core}
+    {tnr_divider divider_step_error "Trim step error" "all 32 codes" max divider}
+    {tnr_standby_ota standby_ota_offset "Standby OTA input offset" "3 sigma about the mean of 30 samples" max ota}
+    {regulator standby_ota_gain "Standby OTA gain" "3.0 V, 0.1 uA to 60 uA pass-gate levels" min blocks}
+    {regulator model_agreement "Model against transistors" "trimmed output at 2.2 V to 4.0 V, 0 C to 70 C, 0.1 uA to 50 uA" max model}
+    {regulator model_trim_yield "Trim yield within 10 mV" "1,000 model samples" min model}
 }
 
 set sources {
     core "schematic, standby OTA and divider extracted"
+    divider "extracted divider"
+    ota "extracted standby OTA"
+    blocks "block run of the extracted standby OTA"
     model "Verilog-A model, parameters from the extracted core"
 }
 
@@ -62,7 +66,7 @@ proc figure {value} {
     return [format %.4g $value]
 }
 
-proc table {values entries sources} {
+proc table {configurations entries sources} {
     set lines [list \
         ".. list-table::" \
         "   :header-rows: 1" \
@@ -76,9 +80,13 @@ proc table {values entries sources} {
         "     - Unit" \
         "     - Source"]
     foreach entry $entries {
-        lassign $entry row name conditions sense source
+        lassign $entry configuration row name conditions sense source
+        if {![dict exists $configurations $configuration]} {
+            error "no values of the configuration $configuration are given"
+        }
+        set values [dict get $configurations $configuration]
         if {![dict exists $values $row]} {
-            error "the run has no values of $row"
+            error "the run has no values of $configuration $row"
         }
         set all {}
         set typical {}
@@ -102,22 +110,30 @@ proc table {values entries sources} {
             "     - [figure [tcl::mathfunc::min {*}$all]]" \
             "     - $typical_text" \
             "     - [figure [tcl::mathfunc::max {*}$all]]" \
-            "     - $unit" \
+            "     - [string map {% percent} $unit]" \
             "     - [dict get $sources $source]"
     }
     return $lines
 }
 
-if {[llength $argv] != 3} {
-    puts stderr "usage: tclsh tcl/datasheet.tcl VALUES_CSV RUN_NAME OUTPUT_RST"
+if {[llength $argv] < 3} {
+    puts stderr "usage: tclsh tcl/datasheet.tcl RUN_NAME OUTPUT_RST CONFIGURATION=VALUES_CSV ..."
     exit 2
 }
-lassign $argv path run output
+set run [lindex $argv 0]
+set output [lindex $argv 1]
 if {[catch {
+    set configurations [dict create]
+    foreach argument [lrange $argv 2 end] {
+        if {![regexp {^([A-Za-z_]+)=(.+)$} $argument -> configuration path]} {
+            error "not CONFIGURATION=VALUES_CSV: \"$argument\""
+        }
+        dict set configurations $configuration [read_values $path]
+    }
     set lines [list \
         ".. Generated by tcl/datasheet.tcl from the values of $run. Do not edit." \
         ""]
-    lappend lines {*}[table [read_values $path] $entries $sources]
+    lappend lines {*}[table $configurations $entries $sources]
     set handle [open $output w]
     puts $handle [join $lines \n]
     close $handle

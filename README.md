@@ -33,9 +33,9 @@ The node must keep its load under 50 uA before it lowers STATE, and wait 20 us a
 
 ## Results
 
-The tables below are the specification tables that CI printed for the three configurations in signoff/, in a run of `.ci/run` on commit e074197 in a fresh clone with an empty HOME, which took 969 s on 8 cores. The regulator run ended SIGNOFF OPEN, because the model agreement row has no model bench yet (it is listed in signoff/pending), and the standby OTA and divider runs ended SIGNOFF PASS.
+The tables below are the specification tables that CI printed for the three configurations in signoff/, in a run of `.ci/run` on commit 0c92b32 in a fresh clone with an empty HOME, which took 1065 s on 8 cores. All three runs ended SIGNOFF PASS, and the four planted faults were caught. The datasheet, doc/datasheet.rst, gives the electrical characteristics of the same run with the least, typical and greatest figure of each, the typical curves and the trim procedure.
 
-Every row of the regulator configuration simulates the standby OTA and the divider from their extracted layouts (capacitance only) and the other six cells from their schematics. signoff marks such a row "met on the schematic", because some of its cells are schematics. The divider's step-error row involves the divider alone and is marked "met", since it comes from the extracted layout only.
+Every row of the regulator configuration simulates the standby OTA and the divider from their extracted layouts (capacitance only) and the other six cells from their schematics. signoff marks such a row "met on the schematic", because some of its cells are schematics. The divider's step-error row involves the divider alone and is marked "met", since it comes from the extracted layout only. The model rows compare the Verilog-A model, whose parameters come from block runs of the extracted OTA and divider at the same corner, with the transistors.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -44,14 +44,14 @@ Every row of the regulator configuration simulates the standby OTA and the divid
 | Standby quiescent current, no load, divider included, 4.0 V, 27 C | at most 0.8 | 0.61792 | uA | tt vdd=4.0 | 0.61792 | 0.61792 | met on the schematic |
 | Active quiescent current, no load, 3.0 V, 27 C | at most 30 | 20.523 | uA | tt | 20.523 | 20.523 | met on the schematic |
 | Fall below the pre-step output when the load steps 0.1 uA to 10 mA in 1 us, 20 us after STATE rises | at most 50 | 24.324 | mV | ss_cold | 22.352 | 24.324 | met on the schematic |
-| Active loop phase margin at 10 uA and 10 mA | at least 50 | 90.153 | deg | ff_hot iload=10u | 90.153 | 97.826 | met on the schematic |
+| Active loop phase margin at 10 uA and 10 mA | at least 50 | 90.125 | deg | ff_hot iload=10u | 90.125 | 97.826 | met on the schematic |
 | Off-state leakage of the active pass device into the output, 70 C, 4.0 V | at most 10 | 0.0074394 | nA | ff_hot | 0.0074394 | 0.0074394 | met on the schematic |
 | Standby PSRR at 1 kHz | at least 40 | 64.069 | dB | tt | 64.069 | 64.069 | met on the schematic (stretch) |
 | Whole circuit, power-up and a full standby, active, standby cycle: worst untrimmed output error in regulation | at most 60 | 20.594 | mV | tt | 20.594 | 20.594 | met on the schematic |
 | Whole circuit in both modes at light and full load: worst untrimmed output error | at most 60 | 22.129 | mV | ss_cold | 20.508 | 22.129 | met on the schematic |
-| Standby loop phase margin at 0.1 uA and 50 uA | at least 45 | 53.027 | deg | ff_hot iload=50u | 53.027 | 89.629 | met on the schematic |
+| Standby loop phase margin at 0.1 uA and 50 uA | at least 45 | 53.025 | deg | ff_hot iload=50u | 53.025 | 89.39 | met on the schematic |
 | Current reference settled within 10 percent, after the supply ramp ends, for a fast and a slow ramp | at most 200 | 36.883 | us | ss_cold ramp=10u | 0 | 36.883 | met on the schematic |
-| Verilog-A model against the transistors: trimmed standby output | at most 3 |  | mV |  |  |  | not measured |
+| Verilog-A model against the transistors: trimmed standby output | at most 3 | 0.7054 | mV | ss_cold | 0.6035 | 0.7054 | met on the schematic |
 | Whole circuit in both modes at 70 C and 2.2 V, where the pass devices are weakest: worst untrimmed output error | at most 60 | 30.024 | mV | ss_cold temp=70 vdd=2.2 | 28.66 | 30.024 | met on the schematic |
 | Handover drop at 70 C and 2.2 V | at most 50 | 32.925 | mV | ss_cold temp=70 vdd=2.2 | 31.447 | 32.925 | met on the schematic |
 | Handover drop after a long unloaded active period, standby for 50 ms, then STATE high and 10 mA 20 us later | at most 50 | 24.381 | mV | ss_cold | 22.392 | 24.381 | met on the schematic |
@@ -63,6 +63,9 @@ Every row of the regulator configuration simulates the standby OTA and the divid
 | Time after STATE falls until the standby OTA tail current stays within 10 percent of its settled value | at most 20 | 5.4347 | us | ss_cold | 2.243 | 5.4347 | met on the schematic |
 | Time after STATE rises until the active OTA tail and the follower sink stay within 10 percent of their currents, before the load may step at 20 us | at most 20 | 9.7146 | us | ss_cold | 6.9794 | 9.7146 | met on the schematic |
 | Active level at 0.1 uA less the trimmed standby level at 3.0 V and 27 C, for every sample: below it and within 25 mV | at least -25, at most 0 | -3.9813 | mV | ss_cold sample 3 | -20.318 | -3.9813 | met on the schematic |
+| Gain of the standby OTA as the model takes it from its block run, between the pass-gate levels of 0.1 uA and 60 uA at 3.0 V, which load regulation needs | at least 50 | 57.715 | dB | ss_cold | 57.715 | 57.903 | met on the schematic |
+| Share of 1,000 Verilog-A model samples, offsets and ratio errors drawn with a fixed seed from the block mismatch runs, each trimmed and verified like the transistors, whose trimmed error stays within 10 mV | at least 99.73 | 100 | % | tt | 100 | 100 | met on the schematic |
+| Largest code change, 0 to 31 and 31 to 0 at the 5 uA trim load, settles within half a step inside the wait that the trim procedure computes | at most 1.875 | 0.0005 | mV | tt | 0.0001 | 0.0005 | met on the schematic |
 | Rise of VOUT within 20 us of STATE rising at 0.1 uA, code 16 | at most 3 | 0.001 | mV | ss_cold | 0 | 0.001 | met on the schematic |
 | VOUT 2 ms after STATE falls, after 20 us of active mode at 0.1 uA, distance from 1.8 V, code 16 | at most 10 | 3.653 | mV | ff_hot | 2.236 | 3.653 | met on the schematic |
 | VOUT 2 ms after STATE falls, after 30 ms of active mode at 0.1 uA, distance from 1.8 V, code 16 | at most 10 | 2.778 | mV | ff_hot | 1.664 | 2.778 | met on the schematic |
@@ -84,6 +87,29 @@ The configurations of the drawn cells judge each cell alone on its extracted lay
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Standby OTA input-referred offset, 3 sigma of mismatch, PGS 1.1 V below VIN | at least -5.7, at most 5.7 | 4.0657 | mV | tt, 3sigma of 30 samples | -2.5659 | 4.0657 | met |
+
+The planted faults and what caught them in that run:
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| active pass pull-up returned to VOUT | tests/faults/pass_pullup_to_vout.patch | pass_leakage, 3.95e7 nA at ff_hot |
+| standby OTA tail mirror ten times too wide | tests/faults/standby_tail_ratio.patch | standby_iq, 3.49 uA at tt and 4.0 V |
+| the same slip, on the model's gain parameter | tests/faults/standby_tail_ratio.patch | standby_ota_gain, 39.8 dB at ff_hot (39.8 dB to 45.3 dB at the three corners) |
+| a trim switch drain joined to the wrong segment node | tests/faults/trim_switch_drain.patch | LVS of the divider |
+
+## Verification
+
+| Check | Configuration or target | In CI |
+|---|---|---|
+| every row of the specification and the project's own rows, at tt, ss_cold and ff_hot, with the standby OTA and divider extracted | signoff/regulator.toml | yes |
+| DRC, LVS, extraction and one row on each drawn cell alone | signoff/tnr_standby_ota.toml, signoff/tnr_divider.toml | yes |
+| the Verilog-A model against the transistors, and the trim yield of 1,000 model samples | the model bench in signoff/regulator.toml | yes |
+| planted faults in the circuit and the layout | the [[fault]] entries of the configurations | yes |
+| the Tcl tests of the trim procedure, the settling wait, the model's fits and the crossing table | tests/ | yes |
+| each block's shortest bench at the four corner crossings | `make crossings`, recorded in doc/crossings.rst | no |
+| the typical curves and the output noise | `make curves`, shown in doc/datasheet.rst | no |
+
+The design has no clocked logic. Mode control is 5 V transistor logic inside tnr_mode and is simulated in every bench, so no Icarus reset test or OpenROAD flow applies.
 
 ## Using it
 
