@@ -219,18 +219,22 @@ proc model::null {channel probe center} {
     return [list [expr {$zero - $current / $slope}] [expr {abs($slope)}]]
 }
 
+# supply, reference and feedback input of the ota decks
+proc model::ota_surroundings {} {
+    variable vref
+    return [list \
+        "vsupply vin 0 3.0" \
+        "vreference reference 0 $vref" \
+        "rreference reference vref 10k" \
+        "vfb fb 0 $vref"]
+}
+
 proc model::ota {levels} {
     variable temperatures
     variable supplies
     variable vref
     variable output_level
-    set body [concat [list \
-        "vsupply vin 0 3.0" \
-        "vreference reference 0 $vref" \
-        "rreference reference vref 10k" \
-        "vfb fb 0 $vref" \
-        "vlevel vin pgs 1.0"] \
-        [ota_instance {} fb pgs]]
+    set body [concat [ota_surroundings] [list "vlevel vin pgs 1.0"] [ota_instance {} fb pgs]]
     set channel [session::start [deck ota $body] $model::folder]
     set result [dict create]
     foreach temp $temperatures {
@@ -254,11 +258,7 @@ proc model::ota {levels} {
     session::finish $channel
 
     # output range on the pass gate
-    set body [concat [list \
-        "vsupply vin 0 3.0" \
-        "vreference reference 0 $vref" \
-        "rreference reference vref 10k" \
-        "vfb fb 0 $vref" \
+    set body [concat [ota_surroundings] [list \
         "vdrain out 0 $output_level" \
         "xpass vin out pgs vin tnr_standby_pass"] \
         [ota_instance {} fb pgs]]
@@ -795,25 +795,27 @@ proc model::run_parameters {} {
     characterise
 }
 
+# A failed run leaves no ngspice session of the model behind.
+proc model::guarded {body} {
+    variable channel
+    if {[catch {$body} message options]} {
+        if {$channel ne {}} {
+            session::abandon $channel
+            set channel {}
+        }
+        return -options $options $message
+    }
+}
+
 proc model::main {arguments} {
     switch -- $arguments {
-        {} {set body run}
-        parameters {set body run_parameters}
+        {} {bench::main {model::guarded model::run}}
+        parameters {bench::main {model::guarded model::run_parameters}}
         default {
             puts stderr "error: unknown arguments: $arguments"
             exit 1
         }
     }
-    if {[catch {$body} message]} {
-        foreach channel [list $model::channel $bench::channel] {
-            if {$channel ne {}} {
-                session::abandon $channel
-            }
-        }
-        puts stderr "error: $message"
-        exit 1
-    }
-    exit 0
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

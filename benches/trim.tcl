@@ -276,7 +276,7 @@ proc bench::run {} {
 
 proc bench::main {{body run}} {
     variable channel
-    if {[catch {$body} message]} {
+    if {[catch {{*}$body} message]} {
         if {$channel ne {}} {
             session::abandon $channel
         }

@@ -172,3 +172,18 @@ Yield run stalled by its own commands
 -------------------------------------
 
 The first 1,000-sample yield wrote about 5,000 alter commands at once into the ngspice session. ngspice echoes each command, so its output filled the pipe while the bench was still writing, and both processes waited. Commands now go in chunks of 200, each answered before the next, only the trim bits that change are altered, and each response is parsed once. The yield now takes under a minute at each corner. Its offsets and ratio errors are drawn from one stream of Tcl's generator, since streams from seeds 1 and 2 of its linear congruential generator are multiples of each other.
+
+Loop break that loaded the divider
+----------------------------------
+
+The loop benches broke the loop with 1e6 H, whose impedance at 10 Hz is about 63 Mohm, not far above the 2 Mohm of the FB node. Below about 10 Hz the break loaded the divider, and the standby loop gain at 0.01 Hz and 0.1 uA read 46.5 dB instead of 79.7 dB with 1e12 H (loop_standby at tt, run by hand). The phase margin moved by only 0.17 degrees. The break is now 1e12 H, and the standby margin at ff_hot and 50 uA stays at 53.0 degrees (loop_standby at ff_hot).
+
+Curve sweeps of the whole circuit
+---------------------------------
+
+A DC sweep of the whole regulator, or an operating point after an alter, fell into dynamic gmin stepping at almost every point and took about 5 s each, even with 1000 iterations allowed. The load, line and trim curves are therefore transient staircases (benches/staircase.control) that hold each level until the output moves by less than 10 uV between the last two quarters of its step, which the deck checks.
+
+Load mode pasted into a source expression
+-----------------------------------------
+
+The first load curve deck wrote the load as {1 - active}*v(x) in a B-source. ngspice pastes a parameter into such an expression without parentheses, so it read 1 - 0*v(x), and VOUT went to -43 V. The mode is now a parameter of its own (standby = 1 - active) that the expression multiplies.

@@ -2,9 +2,9 @@
 
 The tetherless node regulator is a SKY130 hard macro that supplies 1.8 V to an energy-harvested wireless sensor node from a storage capacitor of 2.2 V to 4.0 V, over 0 C to 70 C. It is built on 5 V devices (g5v0d10v5 and the native nfet_05v0_nvt). Two regulators share the output, one trimmed feedback divider and one current reference. The node's STATE pin selects which of them regulates.
 
-In standby an NMOS-input five-transistor OTA drives a small pass PMOS directly and holds loads up to 50 uA on under 0.8 uA of quiescent current. In active mode a larger five-transistor OTA drives a wide pass PMOS through a native NMOS source follower and holds 10 mA. The idle regulator has its pass gate pulled to VIN and its OTA bias cut. The active OTA carries a designed offset, so that its level at light load lies below the standby level and a wake never lifts the output (13.0 mV to 13.6 mV below at code 16 over the three corners, wake bench in the CI run below, extracted standby OTA and divider). Its output is held at VIN until the bias cell reports that the active tail current flows. The divider is made of res_high_po units, and five binary-weighted segments shorted by pin-driven switches move the output in steps of 3.75 mV. A production trim procedure in Tcl measures the untrimmed output at 27 C and 3.0 V, picks the code and verifies it.
+In standby an NMOS-input five-transistor OTA drives a small pass PMOS directly and holds loads up to 50 uA on under 0.8 uA of quiescent current. In active mode a larger five-transistor OTA drives a wide pass PMOS through a native NMOS source follower and holds 10 mA. The idle regulator has its pass gate pulled to VIN and its OTA bias cut. The active OTA carries a designed offset, so that its level at light load lies below the standby level and a wake never lifts the output (13.0 mV to 13.6 mV below at code 16 over the three corners, wake bench in the CI run below, extracted standby OTA and divider). Its output is held at VIN until the bias cell reports that the active tail current flows. The divider is made of res_high_po units, and five binary-weighted segments shorted by pin-driven switches move the output in steps of 3.75 mV. A production trim procedure in Tcl measures the untrimmed output at 27 C and 3.0 V, picks the code and verifies it, and computes the settling wait after each code change from the loop's measured response.
 
-The standby OTA and the divider are drawn in Magic and simulated from their extracted netlists in every row. The other six leaf cells are simulated from their schematics.
+The standby OTA and the divider are drawn in Magic and simulated from their extracted netlists in every row. The other six leaf cells are simulated from their schematics. A Verilog-A model of the standby loop and the divider, compiled by OpenVAF, takes its parameters from block runs of the extracted cells at each corner, agrees with the transistors' trimmed output, and gives the trim yield of 1,000 samples. The datasheet is doc/datasheet.rst.
 
 ```
  VIN ──┬──────────────┬─────────────────────────────┬───────────────────────┐
@@ -162,8 +162,9 @@ The sizes are those of the GDS that `make layout` writes, and the pictures were 
 | xschem/ | the leaf cells, one schematic each |
 | spice/tnr_regulator.spice | the macro, hand-written SPICE above the leaf cells |
 | layout/ | the Magic scripts of the drawn cells and the picture script |
-| benches/ | ngspice benches, one for each row, the command benches and the crossing configuration |
-| tcl/ | the production trim procedure and the crossing table |
+| model/tnr_standby.va | the Verilog-A model of the standby loop and the trim divider |
+| benches/ | ngspice benches, one for each row, the command benches (trim, settling, model) and the crossing and curve configurations |
+| tcl/ | the production trim procedure with its settling wait, the model's fits, the crossing table and the datasheet table |
 | tests/ | the Tcl tests, their cases and the planted faults |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| doc/ | the design review table, the design notes, the crossing results and the layout pictures |
+| doc/ | the datasheet with its curves (doc/curves.py) and its generated table (doc/electrical.rst), the design review table, the design notes, the crossing results and the layout pictures |
