@@ -139,7 +139,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The figures below are those of the CI run of commit a458cb3, a run of `.ci/run` in a fresh clone with an empty HOME that ended SIGNOFF PASS on all three configurations. Least and greatest cover the three corners (tt at 3.0 V and 27 C, ss_cold at 2.2 V and 0 C with high resistor and capacitor corners, ff_hot at 4.0 V and 70 C with low ones) and each row's own loads, supplies and mismatch samples. Typical is the worst figure at tt, and a row that does not run at tt shows "not run" there. For the untrimmed error and the OTA offset, least and greatest are the bounds at 3 sigma about the mean. The limits are those of the specification and of the project's own rows in signoff/, and every one of them is met in that run.
+The figures below are those of commit a458cb3. Its CI run (`.ci/run` in a fresh clone with an empty HOME) printed the specification tables and ended SIGNOFF PASS on all three configurations, and a `signoff run --release` of the same commit ended SIGNOFF PASS on all three with equal tables and wrote the values from which tcl/datasheet.tcl generates the table. Least and greatest cover the three corners (tt at 3.0 V and 27 C, ss_cold at 2.2 V and 0 C with high resistor and capacitor corners, ff_hot at 4.0 V and 70 C with low ones) and each row's own loads, supplies and mismatch samples. Typical is the worst figure at tt, and a row that does not run at tt shows "not run" there. For the untrimmed error and the OTA offset, least and greatest are the bounds at 3 sigma about the mean. The limits are those of the specification and of the project's own rows in signoff/, and every one of them is met in that run.
 
 .. include:: electrical.rst
 

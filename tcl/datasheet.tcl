@@ -8,8 +8,12 @@ set entries {
     {regulator active_iq "Active quiescent current" "no load, 3.0 V, 27 C" max core}
     {regulator untrimmed_error "Untrimmed output error" "3 sigma about the mean of 30 samples, 3.0 V, 27 C" max core}
     {regulator trimmed_error "Trimmed output error" "30 samples, 2.2 V to 4.0 V, 0 C to 70 C, 0.1 uA to 50 uA" max core}
+    {regulator function_typical "Output error over a power-up and mode cycle" "standby, active at 10 mA, standby, code 16" max core}
     {regulator function_corners "Output error in regulation" "both modes, light and full load, code 16" max core}
     {regulator regulation_hot_low "Output error in regulation" "70 C and 2.2 V, code 16" max core}
+    {regulator powerup_state_low "Output error after power-up" "STATE low, 40 ms after a 100 us ramp" max core}
+    {regulator powerup_state_floating "Output error after power-up" "STATE floating, 40 ms after a 100 us ramp" max core}
+    {regulator powerup_state_tied "Output error after power-up" "STATE tied to VOUT, 40 ms after a 100 us ramp" max core}
     {regulator handover_drop "Handover drop" "10 mA step 20 us after STATE rises" max core}
     {regulator handover_trimmed "Handover drop" "30 trimmed samples" max core}
     {regulator active_level_window "Active level less the standby level" "0.1 uA, 30 trimmed samples" min core}
