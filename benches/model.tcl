@@ -76,10 +76,13 @@ proc model::mismatch_header {} {
     return $path
 }
 
-proc model::trim_sources {prefix suffix code} {
+# each trim pin driven through 1 kohm
+proc model::trim_sources {suffix code} {
     set lines {}
     foreach level [trim::levels $code] bit {0 1 2 3 4} {
-        lappend lines "vtrim$bit$suffix ${prefix}trim$bit$suffix 0 $level"
+        lappend lines \
+            "vtrim$bit$suffix trim${bit}_drive$suffix 0 $level" \
+            "rtrim$bit$suffix trim${bit}_drive$suffix trim$bit$suffix 1k"
     }
     return $lines
 }
@@ -98,16 +101,17 @@ proc model::divider {} {
     variable output_level
     set nodes {vout s4 s3 s2 s1 s0 fb}
     set body [concat [list \
-        "vout_source vout 0 $output_level" \
+        "vout_source supply 0 $output_level" \
+        "rsupply supply vout 10" \
         "xdivider vout fb 0 trim0 trim1 trim2 trim3 trim4 tnr_divider" \
-        "cgate fb 0 0.3p"] [trim_sources {} {} 0] [list .control]]
+        "cgate fb 0 0.3p"] [trim_sources {} 0] [list .control]]
     foreach temp $temperatures {
         foreach code {31 0} state {open closed} {
             lappend body "option temp=$temp" {*}[trim_alters {} $code] "op"
             set names {}
-            foreach node [lrange $nodes 1 end] {
+            foreach node $nodes {
                 set name divider_[tag $temp]_${state}_$node
-                set probe [expr {$node eq "fb" ? "v(fb)" : "v(xdivider.$node)"}]
+                set probe [expr {$node in {vout fb} ? "v($node)" : "v(xdivider.$node)"}]
                 lappend body "let $name = $probe"
                 lappend names $name
             }
@@ -125,8 +129,8 @@ proc model::divider {} {
             if {$current <= 0} {
                 error "no current in the divider at $temp C"
             }
-            set levels [list $output_level]
-            foreach node [lrange $nodes 1 end] {
+            set levels {}
+            foreach node $nodes {
                 lappend levels [trim::value $text divider_[tag $temp]_${state}_$node]
             }
             lappend levels 0.0
@@ -148,8 +152,11 @@ proc model::pass {divider_current} {
     variable pass_currents
     variable output_level
     set body [list \
-        "vsupply vin 0 3.0" \
-        "vgate vin pgs 0.8" \
+        "vsupply supply 0 3.0" \
+        "rsupply supply vin 0.2" \
+        "vgate vin gate 0.8" \
+        "rgate gate pgs 10k" \
+        "* the drain is held at the output level, and its current is the measurement" \
         "vdrain vout 0 $output_level" \
         "xpass vin vout pgs vin tnr_standby_pass" \
         ".control"]
@@ -223,10 +230,12 @@ proc model::null {channel probe center} {
 proc model::ota_surroundings {} {
     variable vref
     return [list \
-        "vsupply vin 0 3.0" \
+        "vsupply supply 0 3.0" \
+        "rsupply supply vin 0.2" \
         "vreference reference 0 $vref" \
         "rreference reference vref 10k" \
-        "vfb fb 0 $vref"]
+        "vfb fb_drive 0 $vref" \
+        "rfb fb_drive fb 10k"]
 }
 
 proc model::ota {levels} {
@@ -234,7 +243,9 @@ proc model::ota {levels} {
     variable supplies
     variable vref
     variable output_level
-    set body [concat [ota_surroundings] [list "vlevel vin pgs 1.0"] [ota_instance {} fb pgs]]
+    set body [concat [ota_surroundings] \
+        [list "* PGS is held by a source, whose current is the measurement" "vlevel vin pgs 1.0"] \
+        [ota_instance {} fb pgs]]
     set channel [session::start [deck ota $body] $model::folder]
     set result [dict create]
     foreach temp $temperatures {
@@ -278,18 +289,15 @@ proc model::ota {levels} {
 proc model::ota_spread {balance} {
     variable copies
     variable vref
-    set body [list \
-        "vsupply vin 0 $bench::trim_vin" \
-        "vreference reference 0 $vref" \
-        "rreference reference vref 10k" \
-        "vfb fb 0 $vref"]
+    set body [concat [ota_surroundings] \
+        [list "* each PGS is held by a source, whose current is the measurement"]]
     set probes {}
     for {set k 1} {$k <= $copies} {incr k} {
         lappend body "vlevel_$k vin pgs_$k $balance" {*}[ota_instance _$k fb pgs_$k]
         lappend probes i(vlevel_$k)
     }
     set channel [session::start [deck ota_spread $body [mismatch_header]] $model::folder]
-    session::ask $channel [list "option temp=$bench::trim_temp"]
+    session::ask $channel [list "option temp=$bench::trim_temp" "alter vsupply dc = $bench::trim_vin"]
     set step 0.005
     set low [operating_point $channel [list "alter vfb dc = [expr {$vref - $step}]"] $probes]
     set high [operating_point $channel [list "alter vfb dc = [expr {$vref + $step}]"] $probes]
@@ -309,14 +317,14 @@ proc model::ota_spread {balance} {
 proc model::divider_spread {} {
     variable copies
     variable output_level
-    set body [concat [list "vout_source vout 0 $output_level"] [trim_sources {} {} 16]]
+    set body [concat [list "vout_source supply 0 $output_level" "rsupply supply vout 10"] [trim_sources {} 16]]
     for {set k 1} {$k <= $copies} {incr k} {
         lappend body "xdivider_$k vout fb_$k 0 trim0 trim1 trim2 trim3 trim4 tnr_divider"
     }
     lappend body ".control" "option temp=$bench::trim_temp" "op"
     set names {}
     for {set k 1} {$k <= $copies} {incr k} {
-        lappend body "let spread_ratio_$k = v(fb_$k) / $output_level"
+        lappend body "let spread_ratio_$k = v(fb_$k) / v(vout)"
         lappend names spread_ratio_$k
     }
     lappend body "print [join $names]" .endc
@@ -500,10 +508,7 @@ proc model::begin {parameters} {
         "rsupply supply vin 0.2" \
         "vreference reference 0 $vref" \
         "rreference reference vref 10k"] \
-        [trim_sources {} _drive 16]]
-    foreach bit {0 1 2 3 4} {
-        lappend body "rtrim$bit trim${bit}_drive trim$bit 1k"
-    }
+        [trim_sources {} 16]]
     lappend body \
         "cout vout esr 4.7u" \
         "resr esr 0 0.1" \
@@ -522,7 +527,7 @@ proc model::measure {point} {
         "alter vsupply dc = $vin" \
         "altermod standby load = $load" \
         "option temp=$temp" \
-        {*}[trim_alters _drive $code] \
+        {*}[trim_alters {} $code] \
         "destroy all" \
         "op" \
         "let vout_now = v(vout)" \
@@ -640,14 +645,19 @@ proc model::trim_yield {parameters spreads} {
     set offset_draws [lrange $draws 0 $yield_samples-1]
     set ratio_draws [lrange $draws $yield_samples end]
     set model::present [dict create]
-    set body [list "vsupply vin 0 $bench::trim_vin" "vref vref 0 $vref"]
+    # every sample has its own supply and reference impedance, so that no
+    # sample's load moves another's supply
+    set body [list "vsupply supply 0 $bench::trim_vin" "vreference reference 0 $vref"]
     for {set k 1} {$k <= $yield_samples} {incr k} {
         set offset [expr {[dict get $parameters ota_offset] \
             + [dict get $spreads offset_sigma] * [lindex $offset_draws $k-1]}]
         set ratio_error [expr {[dict get $spreads ratio_error_sigma] * [lindex $ratio_draws $k-1]}]
         dict set model::present $k 16
-        lappend body {*}[trim_sources {} _$k 16] \
-            "n$k vin 0 out_$k vref trim0_$k trim1_$k trim2_$k trim3_$k trim4_$k standby ota_offset=$offset ratio_error=$ratio_error"
+        lappend body \
+            "rsupply_$k supply vin_$k 0.2" \
+            "rreference_$k reference vref_$k 10k" \
+            {*}[trim_sources _$k 16] \
+            "n$k vin_$k 0 out_$k vref_$k trim0_$k trim1_$k trim2_$k trim3_$k trim4_$k standby ota_offset=$offset ratio_error=$ratio_error"
     }
     lappend body {*}[card $parameters]
     set channel [session_deck yield $body]

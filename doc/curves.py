@@ -154,25 +154,23 @@ def millivolts(vout):
 def load_regulation(runs, out):
     drawing, (standby, active) = figure(1, 2)
     figures = {}
-    standby_steps = np.array([0.1, 0.2, 0.5, 1, 2, 5, 10, 20, 50]) * 1e-6
-    active_steps = np.array([0, 0.1, 0.5, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10]) * 1e-3
     columns = ["load_a", "vout_v", "cap_na", "drift_uv"]
+    modes = [
+        (standby, "0", "standby_load_regulation", np.array([0.1, 0.2, 0.5, 1, 2, 5, 10, 20, 50]) * 1e-6,
+         1e-12, 1e6, "mV/decade", "standby_mv_per_decade"),
+        (active, "1.8", "active_load_regulation", np.array([0, 0.1, 0.5, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10]) * 1e-3,
+         1e-9, 1e3, "mV/mA", "active_mv_per_ma"),
+    ]
     for corner in CORNERS:
-        where = f"{corner} state=0"
-        slope = runs.value("standby_load_regulation", where)
-        data = runs.table("standby_load_regulation", "curve_load", where, "load.txt", columns)
-        expect_steps(f"curve_load {where}", data["load_a"], standby_steps, 1e-12)
-        standby.semilogx(data["load_a"] * 1e6, millivolts(data["vout_v"]), "o-", markersize=3,
-                         color=COLOURS[corner], label=f"{corner}, {slope:.2f} mV/decade")
-        figures[f"standby_mv_per_decade {corner}"] = slope
-
-        where = f"{corner} state=1.8"
-        slope = runs.value("active_load_regulation", where)
-        data = runs.table("active_load_regulation", "curve_load", where, "load.txt", columns)
-        expect_steps(f"curve_load {where}", data["load_a"], active_steps, 1e-9)
-        active.plot(data["load_a"] * 1e3, millivolts(data["vout_v"]), "o-", markersize=3,
-                    color=COLOURS[corner], label=f"{corner}, {slope:.2f} mV/mA")
-        figures[f"active_mv_per_ma {corner}"] = slope
+        for axes, state, row, steps, tolerance, scale, unit, name in modes:
+            where = f"{corner} state={state}"
+            slope = runs.value(row, where)
+            data = runs.table(row, "curve_load", where, "load.txt", columns)
+            expect_steps(f"curve_load {where}", data["load_a"], steps, tolerance)
+            axes.plot(data["load_a"] * scale, millivolts(data["vout_v"]), "o-", markersize=3,
+                      color=COLOURS[corner], label=f"{corner}, {slope:.2f} {unit}")
+            figures[f"{name} {corner}"] = slope
+    standby.set_xscale("log")
     standby.set_title("Standby, code 16", fontsize=9)
     standby.set_xlabel("Load (uA)")
     standby.set_ylabel("VOUT - 1.8 V (mV)")
@@ -236,12 +234,9 @@ def loop_gain(runs, out):
             margin = runs.value(row, where)
             data = runs.table(row, bench, where, "loop_gain.txt", ["frequency", "gain_db", "phase_deg"])
             expect_span(f"{bench} {where}", data["frequency"], 0.01, 100e6)
-            # below about 10 Hz the 1e6 H break loads the divider and the gain reads low
-            shown = data["frequency"] >= 10
-            frequency = data["frequency"][shown]
             label = f"{mode}, {load.replace('u', ' uA').replace('m', ' mA')}, {margin:.0f} deg"
-            gain.semilogx(frequency, data["gain_db"][shown], color=colour, label=label)
-            phase.semilogx(frequency, data["phase_deg"][shown], color=colour)
+            gain.semilogx(data["frequency"], data["gain_db"], color=colour, label=label)
+            phase.semilogx(data["frequency"], data["phase_deg"], color=colour)
             figures[f"pm_deg {mode} {load}"] = margin
     gain.axhline(0, color="0.5", linewidth=0.8)
     phase.axhline(-180, color="0.5", linewidth=0.8)
@@ -250,7 +245,7 @@ def loop_gain(runs, out):
     gain.set_ylabel("Gain (dB)")
     phase.set_ylabel("Phase (deg)")
     phase.set_xlabel("Frequency (Hz)")
-    gain.set_title("Loop gain at 10 Hz and above, with the phase margin", fontsize=9)
+    gain.set_title("Loop gain and phase, with the phase margin", fontsize=9)
     for axes in (gain, phase):
         axes.grid(True, which="both", alpha=0.3)
     gain.legend(fontsize=6.5, ncol=2)

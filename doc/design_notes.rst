@@ -161,27 +161,32 @@ In one CI run, sample 20 at ff_hot gave an active level of -406 mV on the trim b
 Model operating point above the supply
 --------------------------------------
 
-The first Verilog-A model multiplied the pass current by one plus lambda times the signed source-drain voltage. At 4.0 V and at the trim point the model bench's operating point settled with VOUT at 12.7 V, where the drain voltage of minus 1/lambda cancels the pass current, and the model picked code 0 (model bench at tt, extracted core). The modulation now uses the magnitude of the drain voltage, as a law that is symmetric in source and drain must, and the model's trimmed outputs lie within 0.60 mV to 0.71 mV of the transistors' over the three corners (model bench in the CI run of commit a458cb3).
+The first Verilog-A model multiplied the pass current by one plus lambda times the signed source-drain voltage. At 4.0 V and at the trim point the model bench's operating point settled with VOUT at 12.7 V, where the drain voltage of minus 1/lambda cancels the pass current, and the model picked code 0 (model bench at tt, extracted core). The modulation now uses the magnitude of the drain voltage, as a law that is symmetric in source and drain must, and the model's trimmed outputs lie within 0.60 mV to 0.71 mV of the transistors' over the three corners (model bench in the CI run of commit a458cb3, extracted standby OTA and divider).
 
 Model block runs slowed by gmin stepping
 ----------------------------------------
 
-The first OTA block deck swept the feedback input in 0.2 mV steps with a DC sweep, and every point of the sweep fell back to gmin stepping, so the deck took 4.5 minutes at one corner. The input that nulls the output current is now found from three operating points in one session (two 1 mV apart and one at the interpolated null), because the current is close to linear there. The OTA runs now take about 2 s for every temperature and supply together.
+The first OTA block deck swept the feedback input in 0.2 mV steps with a DC sweep, and every point of the sweep fell back to gmin stepping, so the deck took 4.5 minutes at tt (model bench, extracted standby OTA). The input that nulls the output current is now found from three operating points in one session (two 1 mV apart and one at the interpolated null), because the current is close to linear there. The OTA runs now take about 2 s for every temperature and supply together.
 
 Yield run stalled by its own commands
 -------------------------------------
 
-The first 1,000-sample yield wrote about 5,000 alter commands at once into the ngspice session. ngspice echoes each command, so its output filled the pipe while the bench was still writing, and both processes waited. Commands now go in chunks of 200, each answered before the next, only the trim bits that change are altered, and each response is parsed once. The yield now takes under a minute at each corner. Its offsets and ratio errors are drawn from one stream of Tcl's generator, since streams from seeds 1 and 2 of its linear congruential generator are multiples of each other.
+The first 1,000-sample yield wrote about 5,000 alter commands at once into the ngspice session. ngspice echoes each command, so its output filled the pipe while the bench was still writing, and both processes waited. Commands now go in chunks of 200, each answered before the next, only the trim bits that change are altered, and each response is parsed once. The yield then took under a minute at each corner. Its offsets and ratio errors are drawn from one stream of Tcl's generator, since streams from seeds 1 and 2 of its linear congruential generator are multiples of each other.
+
+Model decks fed without impedance
+---------------------------------
+
+The first model block decks and the yield deck drove the supply, the trim pins, FB and VOUT straight from sources, and the yield deck fed all 1,000 samples from one ideal supply and reference. Every pin is now fed as in the other benches (0.2 ohm on the supply, 10 kohm on VREF, FB and the pass gate, 1 kohm on each trim pin, 10 ohm to the divider, whose own VOUT is probed), and each yield sample has its own impedances. Only the sources whose current is the measurement (PGS of the OTA and the pass device's drain) still hold their node. The figures did not move (model_agreement 0.6412 mV at tt before and after), and the yield run takes about 1.5 minutes at tt instead of under one (model bench at tt, extracted standby OTA and divider).
 
 Loop break that loaded the divider
 ----------------------------------
 
-The loop benches broke the loop with 1e6 H, whose impedance at 10 Hz is about 63 Mohm, not far above the 2 Mohm of the FB node. Below about 10 Hz the break loaded the divider, and the standby loop gain at 0.01 Hz and 0.1 uA read 46.5 dB instead of 79.7 dB with 1e12 H (loop_standby at tt, run by hand). The phase margin moved by only 0.17 degrees. The break is now 1e12 H, and the standby margin at ff_hot and 50 uA stays at 53.0 degrees (loop_standby at ff_hot).
+The loop benches broke the loop with 1e6 H, whose impedance at 10 Hz is about 63 Mohm, not far above the 2 Mohm of the FB node. Below about 10 Hz the break loaded the divider, and the standby loop gain at 0.01 Hz and 0.1 uA read 46.5 dB instead of 79.7 dB with 1e12 H (loop_standby at tt run by hand, extracted standby OTA and divider). The phase margin moved by only 0.17 degrees. The break is now 1e12 H, and the standby margin at ff_hot and 50 uA stays at 53.0 degrees (loop_standby at ff_hot, extracted standby OTA and divider).
 
 Curve sweeps of the whole circuit
 ---------------------------------
 
-A DC sweep of the whole regulator, or an operating point after an alter, fell into dynamic gmin stepping at almost every point and took about 5 s each, even with 1000 iterations allowed. The load, line and trim curves are therefore transient staircases (benches/staircase.control) that hold each level until the output moves by less than 10 uV between the last two quarters of its step, which the deck checks.
+A DC sweep of the whole regulator, or an operating point after an alter, fell into dynamic gmin stepping at almost every point and took about 5 s each (tt, extracted standby OTA and divider), even with 1000 iterations allowed. The load, line and trim curves are therefore transient staircases (benches/staircase.control) that hold each level until the output moves by less than 10 uV between the last two quarters of its step, which the deck checks.
 
 Load mode pasted into a source expression
 -----------------------------------------

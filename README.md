@@ -29,7 +29,7 @@ The standby OTA and the divider are drawn in Magic and simulated from their extr
 | STATE | logic input | 0 V or VOUT | high selects the active regulator, with hysteresis and a weak pull-down |
 | TRIM0 to TRIM4 | logic inputs | 0 V or VOUT | bit i high puts a segment of 2^i units in series |
 
-The node must keep its load under 50 uA before it lowers STATE, and wait 20 us after raising STATE before it draws more. The regulator only sources current. STATE may be tied to VOUT, in which case the regulator passes from standby into active mode by itself during power-up. STATE reads high above 1.39 V and low below 0.92 V at every corner (mode bench at the three corners, schematic), and its pull-down draws at most 34 nA from the driver.
+The node must keep its load under 50 uA before it lowers STATE, and wait 20 us after raising STATE before it draws more. The regulator only sources current. STATE may be tied to VOUT, in which case the regulator passes from standby into active mode by itself during power-up. STATE reads high above 1.39 V and low below 0.92 V at every corner (mode bench in the CI run below, schematic with the standby OTA and divider extracted), and its pull-down draws at most 34 nA from the driver.
 
 ## Results
 
