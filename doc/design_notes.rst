@@ -161,7 +161,7 @@ In one CI run, sample 20 at ff_hot gave an active level of -406 mV on the trim b
 Model operating point above the supply
 --------------------------------------
 
-The first Verilog-A model multiplied the pass current by one plus lambda times the signed source-drain voltage. At 4.0 V and at the trim point the model bench's operating point settled with VOUT at 12.7 V, where the drain voltage of minus 1/lambda cancels the pass current, and the model picked code 0 (model bench at tt, extracted core). The modulation now uses the magnitude of the drain voltage, as a law that is symmetric in source and drain must, and the model's trimmed outputs lie within 0.60 mV to 0.71 mV of the transistors' over the three corners (model bench in the CI run of commit a458cb3, extracted standby OTA and divider).
+The first Verilog-A model multiplied the pass current by one plus lambda times the signed source-drain voltage. At 4.0 V and at the trim point the model bench's operating point settled with VOUT at 12.7 V, where the drain voltage of minus 1/lambda cancels the pass current, and the model picked code 0 (model bench at tt, extracted core). The modulation now uses the magnitude of the drain voltage, as a law that is symmetric in source and drain must, and the model's trimmed outputs lie within 0.60 mV to 0.71 mV of the transistors' over the three corners (model bench in the CI run of commit e71479f, extracted standby OTA and divider).
 
 Model block runs slowed by gmin stepping
 ----------------------------------------
