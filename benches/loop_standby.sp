@@ -15,11 +15,11 @@ vsense sense 0 0
 iload vout 0 {iload}
 
 * the macro, with the standby OTA fed from the break
-xbias vin 0 isb iao ifs ibl vn act ready tnr_bias
+xbias vin 0 isb iao ifs ibl vn act tailready run tnr_bias
 xmode vin 0 state act actb vn tnr_mode
 xstandby_ota vin 0 vref fbo pgs isb actb tnr_standby_ota
 xstandby_pass vin vout pgs actb tnr_standby_pass
-xactive_ota vin 0 vref fb oas iao act ready tnr_active_ota
+xactive_ota vin 0 vref fb oas iao act tailready preset tnr_active_ota
 xfollower vin 0 oas pga vout ifs ibl act tnr_follower
 xactive_pass vin vout pga act tnr_active_pass
 xdivider vout fb 0 trim0 trim1 trim2 trim3 trim4 tnr_divider

@@ -1,5 +1,5 @@
 .subckt tnr_regulator VIN VSS VOUT VREF STATE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
-xbias VIN VSS ISB IAO IFS IBL VN ACT READY tnr_bias
+xbias VIN VSS ISB IAO IFS IBL VN ACT TAILREADY RUN tnr_bias
 xmode VIN VSS STATE ACT ACTB VN tnr_mode
 
 * standby regulator
@@ -7,7 +7,7 @@ xstandby_ota VIN VSS VREF FB PGS ISB ACTB tnr_standby_ota
 xstandby_pass VIN VOUT PGS ACTB tnr_standby_pass
 
 * active regulator
-xactive_ota VIN VSS VREF FB OAS IAO ACT READY tnr_active_ota
+xactive_ota VIN VSS VREF FB OAS IAO ACT TAILREADY PRESET tnr_active_ota
 xfollower VIN VSS OAS PGA VOUT IFS IBL ACT tnr_follower
 xactive_pass VIN VOUT PGA ACT tnr_active_pass
 

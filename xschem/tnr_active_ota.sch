@@ -147,3 +147,5 @@ N 900 20 1100 20 {lab=READY}
 N 1100 20 1100 -200 {lab=READY}
 N 1100 -200 1100 -440 {lab=READY}
 N 1100 -200 1160 -200 {lab=READY}
+N 700 -350 700 -400 {lab=PRESET}
+C {opin.sym} 700 -400 0 0 {name=p9 lab=PRESET}

@@ -7,7 +7,7 @@ E {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -900 -600 0 1 {name=M8 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 T {short, so its gate adds
 little coupling from VIN
-to X} -780 -640 0 0 0.2 0.2 {}
+to RUN} -780 -640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -900 -300 0 1 {name=M9[3:0] W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 T {four long devices in
 series, always on, hold
@@ -16,7 +16,7 @@ the injection into VN to
 the corners, so the
 start overshoots little} -780 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -500 -600 0 1 {name=M6 W=4 L=8 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-T {copy of M3 that lifts X
+T {copy of M3 that lifts RUN
 once the core conducts} -380 -640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_05v0_nvt.sym} -540 -300 0 0 {name=M7 W=1 L=10 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_05v0_nvt spiceprefix=X}
 T {native at zero gate
@@ -25,7 +25,7 @@ drive sinks 0.07 nA to
 the only static current
 of the start-up} -420 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -620 -440 0 0 {name=C1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-T {holds X low while VIN
+T {holds RUN low while VIN
 ramps, against the
 coupling of M6 and M8,
 not a timing element} -780 -405 0 0 0.2 0.2 {}
@@ -120,7 +120,7 @@ C {lab_pin.sym} 1300 -400 0 1 {name=l3 sig_type=std_logic lab=VIN}
 N 1220 -400 1300 -400 {}
 C {lab_pin.sym} -140 -200 0 0 {name=l4 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1060 -200 0 0 {name=l5 sig_type=std_logic lab=VSS}
-C {lab_wire.sym} -520 -540 0 0 {name=l6 sig_type=std_logic lab=X}
+C {lab_wire.sym} -520 -540 0 0 {name=l6 sig_type=std_logic lab=RUN}
 C {lab_pin.sym} -920 -530 0 0 {name=l7 sig_type=std_logic lab=VJ}
 C {lab_pin.sym} -1040 -330 0 0 {name=l8 sig_type=std_logic lab=VJ,VL[3:1]}
 C {lab_pin.sym} -1040 -270 0 0 {name=l9 sig_type=std_logic lab=VL[3:1],VN}
@@ -349,3 +349,5 @@ N 2520 -380 2560 -380 {}
 N 2560 -380 2560 200 {}
 N 2520 -430 2640 -430 {}
 C {opin.sym} 2640 -430 0 0 {name=p9 lab=READY}
+N -520 -460 -400 -460 {}
+C {opin.sym} -400 -460 0 0 {name=p10 lab=RUN}
