@@ -269,5 +269,6 @@ The following were not run or not checked, and no figure above covers them.
 - The model's dynamics. The model is written and compared for DC only, and the settling wait is checked on the transistors.
 - The reference VREF itself, which the benches supply from an ideal source through 10 kohm, and a supply-compensated reference, which is left for later.
 - ESD, latch-up, ageing and the package.
+- The power-on latch, the current limit and the PGOOD and READY outputs. They are not yet part of the macro, so it has no current limit in active mode and no status pins, and signoff/pending lists them.
 
 The design has no clocked logic. Mode control is 5 V transistor logic inside tnr_mode and is simulated in every bench, so no Icarus reset test or OpenROAD flow applies.
