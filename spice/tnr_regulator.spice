@@ -1,5 +1,5 @@
 .subckt tnr_regulator VIN VSS VOUT VREF STATE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
-xbias VIN VSS ISB IAO IFS IBL VN ACT TAILREADY RUN tnr_bias
+xbias VIN VSS ISB IAO IFS IBL VN ACT TAILREADY RUN ILIM ILC ILP tnr_bias
 xmode VIN VSS STATE ACT ACTB VN tnr_mode
 
 * standby regulator
@@ -9,7 +9,8 @@ xstandby_pass VIN VOUT PGS ACTB tnr_standby_pass
 * active regulator
 xactive_ota VIN VSS VREF FB OAS IAO ACT TAILREADY PRESET tnr_active_ota
 xfollower VIN VSS OAS PGA VOUT IFS IBL ACT tnr_follower
-xactive_pass VIN VOUT PGA ACT tnr_active_pass
+xactive_pass VIN VOUT PGA ACT SNS tnr_active_pass
+xlimit VIN VSS VOUT SNS OAS ILIM ILC ILP ACTB tnr_limit
 
 * shared feedback
 xdivider VOUT FB VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 tnr_divider
