@@ -189,7 +189,7 @@ proc model::pass {divider_current} {
 
 proc model::ota_instance {suffix fb pgs} {
     return [list \
-        "xbias$suffix vin 0 isb$suffix vin vin vin vn$suffix 0 ready$suffix run$suffix tnr_bias" \
+        "xbias$suffix vin 0 isb$suffix vin vin vin vn$suffix 0 ready$suffix run$suffix vin vin vin tnr_bias" \
         "vtail$suffix isb_ota$suffix isb$suffix 0" \
         "xota$suffix vin 0 vref $fb $pgs isb_ota$suffix vin tnr_standby_ota"]
 }
