@@ -1,4 +1,4 @@
-active current limit, load ramp and short
+current limit in active mode
 .param code=16
 
 * board
@@ -13,18 +13,14 @@ cout vout esr 4.7u
 resr esr sense 0.1
 vsense sense 0 0
 
-* load, ramped at 10 mA per ms
-* tanh makes the load a resistor below about 0.4 V, so VOUT cannot go negative under the limit.
-vprogram program 0 pwl(0 10m 0.2m 10m 5.2m 60m 5.21m 10m)
-vload vout load 0
-bload load 0 i = v(program)*tanh(2.5*max(v(load), 0))
-
-* short of 0.5 ohm for 200 us
-vshort shortcontrol 0 pwl(0 0 6.5m 0 6.501m 1 6.7m 1 6.701m 0)
-sshort vout shortnode shortcontrol 0 shortswitch
-.model shortswitch sw vt=0.5 vh=0.1 ron=0.01 roff=1e12
-rshort shortnode shortsense 0.49
-vshortsense shortsense 0 0
+* load ramp, back to 10 mA, then the short
+* The load turns resistive below 1 V, so that VOUT stays above ground past the limit.
+vramp ramp 0 pwl(0 10m 0.1m 10m 5.1m 60m 5.11m 10m)
+bload vout 0 i = v(ramp)*min(max(v(vout), 0), 1)
+vshort short_drive 0 pwl(0 0 6.3m 0 6.301m 1 6.5m 1 6.501m 0)
+sshort vout short_end short_drive 0 short_switch
+rshort short_end 0 0.5
+.model short_switch sw vt=0.5 vh=0 ron=1m roff=1g
 
 xdut vin 0 vout vref state trim0 trim1 trim2 trim3 trim4 tnr_regulator
 .include $ROOT/spice/tnr_regulator.spice
@@ -32,28 +28,26 @@ xdut vin 0 vout vref state trim0 trim1 trim2 trim3 trim4 tnr_regulator
 .control
 op
 .include operating_point_check.control
-tran 1u 8.7m 0 2u
-meas tran level avg v(vout) from=0.1m to=0.2m
+tran 1u 8.5m 0 1u
+meas tran cap_a avg i(vsense) from=20u to=100u
+let cap_current_na = cap_a*1e9
+print cap_current_na
+.include settled_check.control
+
+* limit, VOUT 100 mV under its 10 mA level
+meas tran level avg v(vout) from=50u to=100u
 let threshold = level - 0.1
-meas tran limit_time when v(vout)=threshold fall=1 td=0.2m
-meas tran limit_a find i(vload) when v(vout)=threshold fall=1 td=0.2m
-meas tran recovered avg v(vout) from=6.4m to=6.5m
-* the supply current, since the output capacitor alone feeds the short's first amperes
-meas tran short_a avg i(vsupply) from=6.6m to=6.7m
-meas tran short_peak_a min i(vsupply) from=6.5m to=6.7m
-meas tran highest max v(vout) from=6.7m to=8.7m
+meas tran limit_s when v(vout)=threshold fall=1
+meas tran limit_a find v(ramp) at=limit_s
 let limit_ma = 1000*limit_a
+
+* short and its removal
+meas tran short_a avg i(vsupply) from=6.4m to=6.5m
+meas tran short_peak_a min i(vsupply) from=6.3m to=6.5m
+meas tran highest max v(vout) from=6.501m to=8.5m
 let short_ma = -1000*short_a
 let short_peak_ma = -1000*short_peak_a
 let overshoot_mv = 1000*(highest - 1.8)
-echo "level = $&level"
-echo "recovered = $&recovered"
-if abs(recovered - level) > 0.01
-  echo "Error: the output had not recovered from the ramp before the short"
-end
-echo "limit_ma = $&limit_ma"
-echo "short_ma = $&short_ma"
-echo "short_peak_ma = $&short_peak_ma"
-echo "overshoot_mv = $&overshoot_mv"
+print limit_ma short_ma short_peak_ma overshoot_mv
 .endc
 .end

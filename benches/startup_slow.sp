@@ -24,6 +24,7 @@ XRBL VIN TBL 0 sky130_fd_pr__res_high_po W=0.35 L=150
 * 10 s ramp from zero
 Vramp rampsource 0 pwl(0 0 10 {vdd})
 Rramp rampsource vramp 0.2
+* the limit's three sinks draw from the supply node
 Xrampbias vramp 0 rampisb rampiao rampifs rampibl rampvn vramp rampready ramprun vramp vramp vramp tnr_bias
 Xrampload vramp vref rampisbload rampiaoload rampifsload rampiblload bias_loads
 Vrampisb rampisbload rampisb 0
