@@ -98,8 +98,8 @@ N 920 -170 920 -60 {lab=ILP}
 N 920 -60 920 70 {lab=ILP}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 0 0 0 {name=C1 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 T {hold capacitor, the dominant pole of the limit,
-crossing near 0.3 MHz in a short, far below
-the 4 MHz pole of PGA} 1140 120 0 0 0.2 0.2 {}
+which crosses at 0.16 MHz to 0.37 MHz in a
+short, well below the follower's pole at PGA} 1140 120 0 0 0.2 0.2 {}
 N 920 -60 1000 -60 {lab=ILP}
 N 1000 -60 1100 -60 {lab=ILP}
 N 1100 -60 1100 -30 {lab=ILP}
