@@ -22,7 +22,7 @@ xstandby_pass vin vout pgs actb tnr_standby_pass
 xactive_ota vin 0 vref fbo oas iao act tailready preset tnr_active_ota
 xfollower vin 0 oas pga vout ifs ibl act tnr_follower
 xactive_pass vin vout pga act tnr_active_pass
-xdivider vout fb 0 trim0 trim1 trim2 trim3 trim4 tnr_divider
+xdivider vout fb 0 trim0 trim1 trim2 trim3 trim4 tap tnr_divider
 
 * loop break, closed at DC
 * 1e6 H loaded the 2 Mohm FB node below about 10 Hz, so the break is far larger
