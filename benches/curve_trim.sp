@@ -23,7 +23,7 @@ resr esr sense 0.1
 vsense sense 0 0
 iload vout 0 5u
 
-xdut vin 0 vout vref state trim0 trim1 trim2 trim3 trim4 tnr_regulator
+xdut vin 0 vout vref state trim0 trim1 trim2 trim3 trim4 pgood ready tnr_regulator
 .include $ROOT/spice/tnr_regulator.spice
 
 .csparam hold = {hold}

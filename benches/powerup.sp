@@ -12,6 +12,7 @@ rreference reference vref 10k
 * 1 kohm to ground, 1 kohm to VOUT, or no current at all
 bstate state 0 i = {state_low}*v(state)/1k + {state_tied}*(v(state) - v(vout))/1k
 .include trim_pins.spice
+.include status_pins.spice
 cout vout esr 4.7u
 resr esr sense 0.1
 vsense sense 0 0
@@ -19,7 +20,7 @@ vsense sense 0 0
 * 0.1 uA once VIN is up, fading below 0.1 V so it cannot pull VOUT under ground
 bload vout 0 i = 0.1u * (time > 100u ? 1 : 0) * min(max(v(vout)/0.1, 0), 1)
 
-xdut vin 0 vout vref state trim0 trim1 trim2 trim3 trim4 tnr_regulator
+xdut vin 0 vout vref state trim0 trim1 trim2 trim3 trim4 pgood ready tnr_regulator
 .include $ROOT/spice/tnr_regulator.spice
 
 .csparam connection = {state_connection}

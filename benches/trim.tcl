@@ -134,7 +134,7 @@ proc bench::deck {header netlist vref {state_step 0} {extra {}}} {
         "resr esr 0 0.1" \
         "iload vout 0 5u" \
         "" \
-        "xdut vin 0 vout vref state trim0 trim1 trim2 trim3 trim4 tnr_regulator"] \
+        "xdut vin 0 vout vref state trim0 trim1 trim2 trim3 trim4 pgood ready tnr_regulator"] \
         $extra [list ".end"]] \n]\n
 }
 

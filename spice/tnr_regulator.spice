@@ -1,4 +1,4 @@
-.subckt tnr_regulator VIN VSS VOUT VREF STATE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
+.subckt tnr_regulator VIN VSS VOUT VREF STATE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 PGOOD READY
 xbias VIN VSS ISB IAO IFS IBL VN ACT TAILREADY RUN tnr_bias
 xmode VIN VSS STATE ACT ACTB VN tnr_mode
 
@@ -12,5 +12,10 @@ xfollower VIN VSS OAS PGA VOUT IFS IBL ACT tnr_follower
 xactive_pass VIN VOUT PGA ACT tnr_active_pass
 
 * shared feedback
-xdivider VOUT FB VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 tnr_divider
+xdivider VOUT FB VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TAP tnr_divider
+
+* status outputs
+xstatus VIN VSS VOUT TAP VREF VN RUN STATE PRESET PGOOD READY SET tnr_status
+* SET drives nothing yet, so it carries only a wire estimate until the power-on latch of tnr_mode reads it
+cset SET VSS 5f
 .ends tnr_regulator
