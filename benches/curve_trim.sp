@@ -18,6 +18,7 @@ vtrim3 trim3_drive 0 pulse(0 1.8 {8*hold - 5n} 10n 10n {8*hold - 10n} {16*hold})
 rtrim3 trim3_drive trim3 1k
 vtrim4 trim4_drive 0 pulse(0 1.8 {16*hold - 5n} 10n 10n {16*hold - 10n} {32*hold})
 rtrim4 trim4_drive trim4 1k
+.include status_pins.spice
 cout vout esr 4.7u
 resr esr sense 0.1
 vsense sense 0 0

@@ -13,6 +13,8 @@ rreference reference vref 10k
 bstate state 0 i = {state_low}*v(state)/1k + {state_tied}*(v(state) - v(vout))/1k
 .include trim_pins.spice
 .include status_pins.spice
+* an undriven PGOOD shows high
+rpgood pgood vout 10meg
 cout vout esr 4.7u
 resr esr sense 0.1
 vsense sense 0 0
@@ -24,7 +26,7 @@ xdut vin 0 vout vref state trim0 trim1 trim2 trim3 trim4 pgood ready tnr_regulat
 .include $ROOT/spice/tnr_regulator.spice
 
 .csparam connection = {state_connection}
-.save v(vin) v(vout) v(state) v(xdut.act) v(xdut.xbias.vr) i(vsupply)
+.save v(vin) v(vout) v(state) v(pgood) v(xdut.act) v(xdut.xbias.vr) i(vsupply)
 
 .control
 tran 100n 40m 0 2u
@@ -38,10 +40,12 @@ meas tran state_v find v(state) at=40m
 meas tran act_v find v(xdut.act) at=40m
 let supply_ma = -1000*i(vsupply)
 meas tran peak_supply_ma max supply_ma
+let low_pgood = v(pgood) * (v(vout) < 1.6)
+meas tran pgood_early_v max low_pgood
 if reference_mv < 1
   echo "Error: the current reference did not start"
 end
 let error_mv = 1000*abs(vout_v - 1.8)
-print connection error_mv peak_supply_ma
+print connection error_mv peak_supply_ma pgood_early_v
 .endc
 .end

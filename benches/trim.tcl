@@ -109,6 +109,7 @@ proc bench::deck {header netlist vref {state_step 0} {extra {}}} {
         ".include $header" \
         ".include $netlist" \
         ".include [file join $root spice tnr_regulator.spice]" \
+        ".include [file join $root benches status_pins.spice]" \
         "" \
         "* the default 100 iterations leave a few active points at a transient op" \
         ".option itl1=1000" \
