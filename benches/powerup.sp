@@ -40,7 +40,7 @@ meas tran state_v find v(state) at=40m
 meas tran act_v find v(xdut.act) at=40m
 let supply_ma = -1000*i(vsupply)
 meas tran peak_supply_ma max supply_ma
-let low_pgood = v(pgood) * (v(vout) < 1.6)
+let low_pgood = v(pgood) * (v(vout) lt 1.6)
 meas tran pgood_early_v max low_pgood
 if reference_mv < 1
   echo "Error: the current reference did not start"

@@ -27,7 +27,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata status_dip.txt v(vin) v(vout) v(pgood)
 meas tran dip_vout_v min v(vout) from=1m to=3.2m
-let low_pgood = v(pgood) * (v(vout) < 1.6)
+let low_pgood = v(pgood) * (v(vout) lt 1.6)
 meas tran pgood_early_v max low_pgood from=1m to=25m
 meas tran vout_v find v(vout) at=25m
 meas tran pgood_end_v find v(pgood) at=25m
