@@ -12,6 +12,8 @@ rstate state_drive state 1k
 .include status_pins.spice
 cout vout esr 4.7u
 resr esr 0 0.1
+
+* VOUT forced at 10 mV/ms, up from 1.62 V, held 4 ms at 1.76 V and down again
 vforce force 0 pwl(0 1.62 1m 1.62 15m 1.76 19m 1.76 33m 1.62 35m 1.62)
 rforce force vout 10
 
@@ -22,6 +24,7 @@ xdut vin 0 vout vref state trim0 trim1 trim2 trim3 trim4 pgood ready tnr_regulat
 .save v(vout) v(pgood) v(xdut.xstatus.high) v(xdut.xbias.vr)
 
 .control
+* the regulator's own level, with the forcing source lifted off
 alter rforce = 1e12
 op
 .include operating_point_check.control
@@ -29,6 +32,7 @@ let level_v = v(vout)
 print level_v
 set level = "$&level_v"
 alter rforce = 10
+
 op
 .include operating_point_check.control
 tran 10u 35m 0 10u
