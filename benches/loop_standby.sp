@@ -16,7 +16,7 @@ iload vout 0 {iload}
 
 * the macro, with the standby OTA fed from the break
 xbias vin 0 isb iao ifs ibl vn act tailready run tnr_bias
-xmode vin 0 state act actb vn tnr_mode
+xmode vin 0 state act actb vn vin tnr_mode
 xstandby_ota vin 0 vref fbo pgs isb actb tnr_standby_ota
 xstandby_pass vin vout pgs actb tnr_standby_pass
 xactive_ota vin 0 vref fb oas iao act tailready preset tnr_active_ota

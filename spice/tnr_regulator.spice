@@ -1,6 +1,7 @@
 .subckt tnr_regulator VIN VSS VOUT VREF STATE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 xbias VIN VSS ISB IAO IFS IBL VN ACT TAILREADY RUN tnr_bias
-xmode VIN VSS STATE ACT ACTB VN tnr_mode
+* SET joins VIN by a wire until the PGOOD cell drives it
+xmode VIN VSS STATE ACT ACTB VN VIN tnr_mode
 
 * standby regulator
 xstandby_ota VIN VSS VREF FB PGS ISB ACTB tnr_standby_ota
