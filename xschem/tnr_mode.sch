@@ -215,12 +215,12 @@ C {lab_pin.sym} 50 1030 2 0 {name=l219 lab=R}
 C {devices/capa.sym} 50 1250 0 0 {name=C6 value=10f}
 C {lab_pin.sym} 50 1220 2 0 {name=l220 lab=R}
 C {lab_pin.sym} 50 1280 2 0 {name=l221 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 900 0 0 {name=M19 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 900 0 0 {name=M19 W=0.42 L=8 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 420 870 2 0 {name=l222 lab=VIN}
 C {lab_pin.sym} 420 930 2 0 {name=l223 lab=Q}
 C {lab_pin.sym} 380 900 0 0 {name=l224 lab=QB}
 C {lab_pin.sym} 420 900 2 0 {name=l225 lab=VIN}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 1100 0 0 {name=M20 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 1100 0 0 {name=M20 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 420 1070 2 0 {name=l226 lab=Q}
 C {lab_pin.sym} 420 1130 2 0 {name=l227 lab=VSS}
 C {lab_pin.sym} 380 1100 0 0 {name=l228 lab=QB}
@@ -230,12 +230,12 @@ C {lab_pin.sym} 570 1070 2 0 {name=l230 lab=Q}
 C {lab_pin.sym} 570 1130 2 0 {name=l231 lab=VSS}
 C {lab_pin.sym} 530 1100 0 0 {name=l232 lab=R}
 C {lab_pin.sym} 570 1100 2 0 {name=l233 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 900 0 0 {name=M21 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 900 0 0 {name=M21 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 820 870 2 0 {name=l234 lab=VIN}
 C {lab_pin.sym} 820 930 2 0 {name=l235 lab=QB}
 C {lab_pin.sym} 780 900 0 0 {name=l236 lab=Q}
 C {lab_pin.sym} 820 900 2 0 {name=l237 lab=VIN}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 1100 0 0 {name=M22 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 1100 0 0 {name=M22 W=0.42 L=8 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 820 1070 2 0 {name=l238 lab=QB}
 C {lab_pin.sym} 820 1130 2 0 {name=l239 lab=VSS}
 C {lab_pin.sym} 780 1100 0 0 {name=l240 lab=Q}
@@ -281,9 +281,11 @@ over the corners} -150 1340 0 0 0.2 0.2 {}
 T {C5: lifts R with VIN in a fast
 power-up, while M17 is too weak
 to charge it} 0 720 0 0 0.2 0.2 {}
-T {M19 to M22: latch with no static
-current; weak M19 and M22 so that it
-starts with Q low} 350 1400 0 0 0.2 0.2 {}
+T {M19 to M22: latch with no static current;
+M19 and M22 far weaker than M20 and M21,
+so a power-up and an op with SET low both
+settle with Q low; at 2:1 the op settled
+between the states at ss_cold} 350 1400 0 0 0.2 0.2 {}
 T {M23: clears Q while R is high,
 stronger than M19 by far} 500 1500 0 0 0.2 0.2 {}
 T {M24, M25: SET pulls QB low, only
