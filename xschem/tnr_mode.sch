@@ -290,10 +290,3 @@ T {M23: clears Q while R is high,
 stronger than M19 by far} 500 1500 0 0 0.2 0.2 {}
 T {M24, M25: SET pulls QB low, only
 once D is up, so clearing wins} 900 1400 0 0 0.2 0.2 {}
-C {devices/code_shown.sym} 1300 720 0 0 {name=s1 only_toplevel=false value=".nodeset v(Q)=0"}
-T {s1: with SET low the latch has two operating
-points, and a plain op can land on either;
-the sizes steer gmin stepping and this hint
-steers Newton's first pass to the cleared
-state, as a power-up does; SET high
-overrides it} 1300 880 0 0 0.2 0.2 {}
