@@ -31,6 +31,7 @@ print cap_current_na
 meas tran before find v(vout) at=29.9u
 meas tran lowest min v(vout) from=30u to=130u
 let drop_mv = 1000*(before - lowest)
-print drop_mv
+meas tran pgood_lowest_v min v(pgood) from=0 to=130u
+print drop_mv pgood_lowest_v
 .endc
 .end

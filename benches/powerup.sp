@@ -23,7 +23,7 @@ xdut vin 0 vout vref state trim0 trim1 trim2 trim3 trim4 tnr_regulator
 .include $ROOT/spice/tnr_regulator.spice
 
 .csparam connection = {state_connection}
-.save v(vin) v(vout) v(state) v(xdut.act) v(xdut.xbias.vr) i(vsupply)
+.save v(vin) v(vout) v(state) v(pgood) v(xdut.act) v(xdut.xbias.vr) i(vsupply)
 
 .control
 tran 100n 40m 0 2u
@@ -37,10 +37,14 @@ meas tran state_v find v(state) at=40m
 meas tran act_v find v(xdut.act) at=40m
 let supply_ma = -1000*i(vsupply)
 meas tran peak_supply_ma max supply_ma
+meas tran peak_after_ramp_ma max supply_ma from=100u to=40m
+* pgood while vout is still low
+let pgood_low_window = v(pgood) * (v(vout) lt 1.6)
+meas tran pgood_early_v max pgood_low_window
 if reference_mv < 1
   echo "Error: the current reference did not start"
 end
 let error_mv = 1000*abs(vout_v - 1.8)
-print connection error_mv peak_supply_ma
+print connection error_mv peak_supply_ma peak_after_ramp_ma pgood_early_v
 .endc
 .end
