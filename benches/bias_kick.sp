@@ -9,12 +9,13 @@ rreference reference vref 10k
 vstate state_drive 0 pwl(0 0 10u 0 10.01u 1.8 60u 1.8 60.01u 0)
 rstate state_drive state 1k
 .include trim_pins.spice
+.include status_pins.spice
 cout vout esr 4.7u
 resr esr sense 0.1
 vsense sense 0 0
 iload vout 0 0.1u
 
-xdut vin 0 vout vref state trim0 trim1 trim2 trim3 trim4 tnr_regulator
+xdut vin 0 vout vref state trim0 trim1 trim2 trim3 trim4 pgood ready tnr_regulator
 .include $ROOT/spice/tnr_regulator.spice
 
 .save v(xdut.xbias.vr) v(xdut.vn) i(vsense)

@@ -9,6 +9,7 @@ rreference reference vref 10k
 vstate state_drive 0 {state}
 rstate state_drive state 1k
 .include trim_pins.spice
+.include status_pins.spice
 cout vout esr 4.7u
 resr esr sense 0.1
 vsense sense 0 0
@@ -25,7 +26,7 @@ vactive_profile active_profile 0 pwl(0 0 0.5m 0 0.501m 0.1m 1.5m 0.1m 1.501m 0.5
 .param standby = {1 - active}
 bload vout 0 i = {active}*v(active_profile) + {standby}*v(standby_profile)
 
-xdut vin 0 vout vref state trim0 trim1 trim2 trim3 trim4 tnr_regulator
+xdut vin 0 vout vref state trim0 trim1 trim2 trim3 trim4 pgood ready tnr_regulator
 .include $ROOT/spice/tnr_regulator.spice
 
 .csparam mode = {active}

@@ -9,13 +9,14 @@ rreference reference vref 10k
 vstate state_drive 0 {state}
 rstate state_drive state 1k
 .include trim_pins.spice
+.include status_pins.spice
 cout vout esr 4.7u
 resr esr sense 0.1
 vsense sense 0 0
 .param active = {state > 0.9 ? 1 : 0}
 iload vout 0 {active ? 10m : 0.1u}
 
-xdut vin 0 vout vref state trim0 trim1 trim2 trim3 trim4 tnr_regulator
+xdut vin 0 vout vref state trim0 trim1 trim2 trim3 trim4 pgood ready tnr_regulator
 .include $ROOT/spice/tnr_regulator.spice
 
 * KLU breaks .noise

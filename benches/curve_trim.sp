@@ -18,12 +18,13 @@ vtrim3 trim3_drive 0 pulse(0 1.8 {8*hold - 5n} 10n 10n {8*hold - 10n} {16*hold})
 rtrim3 trim3_drive trim3 1k
 vtrim4 trim4_drive 0 pulse(0 1.8 {16*hold - 5n} 10n 10n {16*hold - 10n} {32*hold})
 rtrim4 trim4_drive trim4 1k
+.include status_pins.spice
 cout vout esr 4.7u
 resr esr sense 0.1
 vsense sense 0 0
 iload vout 0 5u
 
-xdut vin 0 vout vref state trim0 trim1 trim2 trim3 trim4 tnr_regulator
+xdut vin 0 vout vref state trim0 trim1 trim2 trim3 trim4 pgood ready tnr_regulator
 .include $ROOT/spice/tnr_regulator.spice
 
 .csparam hold = {hold}

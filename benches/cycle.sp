@@ -9,6 +9,7 @@ rreference reference vref 10k
 vstate state_drive 0 pwl(0 0 14m 0 14.00001m 1.8 15.5m 1.8 15.50001m 0)
 rstate state_drive state 1k
 .include trim_pins.spice
+.include status_pins.spice
 cout vout esr 4.7u
 resr esr sense 0.1
 vsense sense 0 0
@@ -17,7 +18,7 @@ vprofile profile 0 pwl(0 0.1u 14.02m 0.1u 14.021m 10m 15m 10m 15.001m 0.1u)
 * the load fades out below 0.1 V, so it cannot pull VOUT below ground at VIN = 0
 bload vout 0 i = v(profile) * min(max(v(vout)/0.1, 0), 1)
 
-xdut vin 0 vout vref state trim0 trim1 trim2 trim3 trim4 tnr_regulator
+xdut vin 0 vout vref state trim0 trim1 trim2 trim3 trim4 pgood ready tnr_regulator
 .include $ROOT/spice/tnr_regulator.spice
 
 .control

@@ -4,7 +4,7 @@ vsupply supply 0 1.8
 rsupply supply vout 10
 vreference reference 0 {vref}
 
-xdivider vout fb 0 trim0 trim1 trim2 trim3 trim4 tnr_divider
+xdivider vout fb 0 trim0 trim1 trim2 trim3 trim4 tap tnr_divider
 
 * gate loads of both ota inputs
 cgate fb 0 0.3p

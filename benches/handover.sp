@@ -9,12 +9,13 @@ rreference reference vref 10k
 vstate state_drive 0 pulse(0 1.8 10u 10n 10n 1 2)
 rstate state_drive state 1k
 .include trim_pins.spice
+.include status_pins.spice
 cout vout esr 4.7u
 resr esr sense 0.1
 vsense sense 0 0
 iload vout 0 pwl(0 0.1u 30u 0.1u 31u 10m)
 
-xdut vin 0 vout vref state trim0 trim1 trim2 trim3 trim4 tnr_regulator
+xdut vin 0 vout vref state trim0 trim1 trim2 trim3 trim4 pgood ready tnr_regulator
 .include $ROOT/spice/tnr_regulator.spice
 
 .control
@@ -31,6 +32,7 @@ print cap_current_na
 meas tran before find v(vout) at=29.9u
 meas tran lowest min v(vout) from=30u to=130u
 let drop_mv = 1000*(before - lowest)
-print drop_mv
+meas tran pgood_lowest_v min v(pgood) from=0 to=130u
+print drop_mv pgood_lowest_v
 .endc
 .end

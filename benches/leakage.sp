@@ -6,7 +6,8 @@ vact actsource 0 0
 ract actsource act 1k
 vhold vout 0 1.8
 
-xpass vin vout pga act tnr_active_pass
+* the sense drain joins VOUT, so its leakage counts with the pass device
+xpass vin vout pga act vout tnr_active_pass
 
 .control
 op

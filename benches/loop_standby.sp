@@ -15,14 +15,16 @@ vsense sense 0 0
 iload vout 0 {iload}
 
 * the macro, with the standby OTA fed from the break
-xbias vin 0 isb iao ifs ibl vn act tailready run tnr_bias
-xmode vin 0 state act actb vn tnr_mode
+xbias vin 0 isb iao ifs ibl vn act tailready run ilim ilc ilp tnr_bias
+* latch held set, as once PGOOD has risen
+xmode vin 0 state act actb vn vin tnr_mode
 xstandby_ota vin 0 vref fbo pgs isb actb tnr_standby_ota
 xstandby_pass vin vout pgs actb tnr_standby_pass
 xactive_ota vin 0 vref fb oas iao act tailready preset tnr_active_ota
 xfollower vin 0 oas pga vout ifs ibl act tnr_follower
-xactive_pass vin vout pga act tnr_active_pass
-xdivider vout fb 0 trim0 trim1 trim2 trim3 trim4 tnr_divider
+xactive_pass vin vout pga act sns tnr_active_pass
+xlimit vin 0 vout sns oas ilim ilc ilp actb tnr_limit
+xdivider vout fb 0 trim0 trim1 trim2 trim3 trim4 tap tnr_divider
 
 * loop break, closed at DC
 * 1e6 H loaded the 2 Mohm FB node below about 10 Hz, so the break is far larger

@@ -9,12 +9,13 @@ rreference reference vref 10k
 vstate state_drive 0 pwl(0 0 10m 1.8 12m 1.8 22m 0)
 rstate state_drive state 1k
 .include trim_pins.spice
+.include status_pins.spice
 cout vout esr 4.7u
 resr esr sense 0.1
 vsense sense 0 0
 bload vout 0 i = 0.1u * min(max(v(vout)/0.1, 0), 1)
 
-xdut vin 0 vout vref state trim0 trim1 trim2 trim3 trim4 tnr_regulator
+xdut vin 0 vout vref state trim0 trim1 trim2 trim3 trim4 pgood ready tnr_regulator
 .include $ROOT/spice/tnr_regulator.spice
 
 .csparam supply = {vdd}

@@ -103,7 +103,7 @@ proc model::divider {} {
     set body [concat [list \
         "vout_source supply 0 $output_level" \
         "rsupply supply vout 10" \
-        "xdivider vout fb 0 trim0 trim1 trim2 trim3 trim4 tnr_divider" \
+        "xdivider vout fb 0 trim0 trim1 trim2 trim3 trim4 tap tnr_divider" \
         "cgate fb 0 0.3p"] [trim_sources {} 0] [list .control]]
     foreach temp $temperatures {
         foreach code {31 0} state {open closed} {
@@ -189,7 +189,7 @@ proc model::pass {divider_current} {
 
 proc model::ota_instance {suffix fb pgs} {
     return [list \
-        "xbias$suffix vin 0 isb$suffix vin vin vin vn$suffix 0 ready$suffix run$suffix tnr_bias" \
+        "xbias$suffix vin 0 isb$suffix vin vin vin vn$suffix 0 ready$suffix run$suffix vin vin vin tnr_bias" \
         "vtail$suffix isb_ota$suffix isb$suffix 0" \
         "xota$suffix vin 0 vref $fb $pgs isb_ota$suffix vin tnr_standby_ota"]
 }
@@ -319,7 +319,7 @@ proc model::divider_spread {} {
     variable output_level
     set body [concat [list "vout_source supply 0 $output_level" "rsupply supply vout 10"] [trim_sources {} 16]]
     for {set k 1} {$k <= $copies} {incr k} {
-        lappend body "xdivider_$k vout fb_$k 0 trim0 trim1 trim2 trim3 trim4 tnr_divider"
+        lappend body "xdivider_$k vout fb_$k 0 trim0 trim1 trim2 trim3 trim4 tap_$k tnr_divider"
     }
     lappend body ".control" "option temp=$bench::trim_temp" "op"
     set names {}

@@ -28,7 +28,8 @@ Vreference refsource 0 {vref}
 Rreference refsource vref 10k
 
 Vcore vin corein 0
-Xbias corein 0 isb iao ifs ibl vn corein ready run tnr_bias
+* the limit's three sinks draw from vin, outside the measured core current
+Xbias corein 0 isb iao ifs ibl vn corein ready run vin vin vin tnr_bias
 Xloads vin vref isbload iaoload ifsload iblload bias_loads
 Visb isbload isb 0
 Viao iaoload iao 0

@@ -24,7 +24,8 @@ XRBL VIN TBL 0 sky130_fd_pr__res_high_po W=0.35 L=150
 * 10 s ramp from zero
 Vramp rampsource 0 pwl(0 0 10 {vdd})
 Rramp rampsource vramp 0.2
-Xrampbias vramp 0 rampisb rampiao rampifs rampibl rampvn vramp rampready ramprun tnr_bias
+* the limit's three sinks draw from the supply node
+Xrampbias vramp 0 rampisb rampiao rampifs rampibl rampvn vramp rampready ramprun vramp vramp vramp tnr_bias
 Xrampload vramp vref rampisbload rampiaoload rampifsload rampiblload bias_loads
 Vrampisb rampisbload rampisb 0
 Vrampiao rampiaoload rampiao 0
@@ -34,7 +35,7 @@ Vrampibl rampiblload rampibl 0
 * start-up, dip to 0.5 V, hold, then 1 s recovery ending at 1.016 s
 Vdip dipsource 0 pwl(0 0 10u {vdd} 10m {vdd} 11m 0.5 16m 0.5 1.016 {vdd})
 Rdip dipsource vdip 0.2
-Xdipbias vdip 0 dipisb dipiao dipifs dipibl dipvn vdip dipready diprun tnr_bias
+Xdipbias vdip 0 dipisb dipiao dipifs dipibl dipvn vdip dipready diprun vdip vdip vdip tnr_bias
 Xdipload vdip vref dipisbload dipiaoload dipifsload dipiblload bias_loads
 Vdipisb dipisbload dipisb 0
 Vdipiao dipiaoload dipiao 0

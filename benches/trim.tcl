@@ -109,6 +109,7 @@ proc bench::deck {header netlist vref {state_step 0} {extra {}}} {
         ".include $header" \
         ".include $netlist" \
         ".include [file join $root spice tnr_regulator.spice]" \
+        ".include [file join $root benches status_pins.spice]" \
         "" \
         "* the default 100 iterations leave a few active points at a transient op" \
         ".option itl1=1000" \
@@ -134,7 +135,7 @@ proc bench::deck {header netlist vref {state_step 0} {extra {}}} {
         "resr esr 0 0.1" \
         "iload vout 0 5u" \
         "" \
-        "xdut vin 0 vout vref state trim0 trim1 trim2 trim3 trim4 tnr_regulator"] \
+        "xdut vin 0 vout vref state trim0 trim1 trim2 trim3 trim4 pgood ready tnr_regulator"] \
         $extra [list ".end"]] \n]\n
 }
 

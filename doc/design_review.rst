@@ -3,6 +3,8 @@ Design review
 
 The plan was reviewed against the specification before design work, by reading and hand calculation from the kit's model cards, and a second reading of the plan added two cases. The first built circuit was then reviewed by simulation of its schematic netlists, and the changed plan once more by reading, which added the cases from power-up with STATE tied to VOUT onwards. Each case below is kept with its fix and with the bench or test that covers it.
 
+The circuit with its drawn standby OTA and divider was then reviewed by simulation at tt, ss_cold and ff_hot, which found that nothing bounds the active pass current and nothing tells the node when VOUT is valid. The plan beyond the specification that followed (a power-on latch, a current limit, PGOOD and READY) was read twice more. Those cases stand in the second table.
+
 .. list-table::
    :header-rows: 1
    :widths: 30 10 30 30
@@ -83,3 +85,56 @@ The plan was reviewed against the specification before design work, by reading a
      - minor
      - Bottom and fixed top units are interdigitated 20 to 9, the 31 trim units sit symmetrically about the array's centre, and every row ends in a shorted dummy.
      - LVS in the tnr_divider configuration, and divider_step_error on the extracted layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Nothing bounds the active pass current. Power-up with STATE tied to VOUT peaked at 31 mA (ss_cold), 77 mA (tt) and 136 mA (ff_hot) when the active loop took over near VOUT = 1.4 V. A 100 uF store switched onto VIN through 10 ohm sagged to 1.95 V at ss_cold, and a 0.5 ohm short drew 36 mA, 89 mA and 159 mA.
+     - serious
+     - A power-on latch in tnr_mode keeps the active loop off until PGOOD first rises, and tnr_limit bounds the active pass current.
+     - Project rows powerup_peak_current, hot_plug_current, hot_plug_settled, limit_floor, limit_ceiling, short_current and short_recovery_overshoot.
+   * - Nothing tells the node when VOUT is valid. At ss_cold VOUT reaches 1.8 V about 17 ms after VIN, and a hot-plugged store left VOUT at 1.59 V after 20 ms.
+     - moderate
+     - A PGOOD output in tnr_status, with its threshold at 320/339 of the trimmed level.
+     - Project rows pgood_threshold, pgood_hysteresis and pgood_delay at every corner.
+   * - Standby Iq at 4.0 V measured 0.736 uA at ff_hot, within 8 percent of the 0.8 uA limit, before any status comparator was added.
+     - moderate
+     - The standby Iq is judged at every corner at 4.0 V.
+     - Project row standby_iq_corners.
+   * - A PGOOD tap in the divider's bottom leg sits below FB, which equals VREF in regulation, so it never reaches VREF below 1.92 V and PGOOD never rises.
+     - serious
+     - The tap sits 19 units above FB in the fixed top leg, below the trim segments.
+     - pgood_threshold, and LVS and divider_step_error of the drawn divider with its tap.
+   * - At 2.2 V the pass device runs out of drive a little above 10 mA, so a 15 mA floor for the limit measured there fails with no limit fitted at all.
+     - serious
+     - The floor is taken at 3.0 V on ss at 0 C and 70 C, and at 2.2 V the limit must leave the 10 mA rows within 1 mV.
+     - limit_floor, and regulation_hot_low and handover_hot_low with and without the limit in the design notes.
+   * - A 1 Mohm load on PGOOD draws 1.8 uA in standby, and a pull-down load hides a PGOOD left undriven at power-up.
+     - serious
+     - Both status pins are loaded with 1 pF in every bench, and the power-up bench adds 10 Mohm from PGOOD to VOUT.
+     - standby_iq_corners and pgood_low_powerup.
+   * - In a short the active OTA sinks its whole tail from OAS, so the limit must inject about half the excess sense current there. Fed straight into the 0.1 pF of OAS that loop crosses near 50 MHz to 130 MHz with 5 to 11 degrees of margin.
+     - serious
+     - tnr_limit has a dominant pole of its own on the node where the excess forms, and drives OAS through a transconductor.
+     - Project row limit_phase_margin in a 0.5 ohm short.
+   * - At ss_cold tnr_mode turns ACTB about 5 us after STATE falls, so a READY taken from the bias cell falls 5.5 us late against 2 us.
+     - moderate
+     - READY is STATE and the released OAS preset, in the VOUT domain.
+     - Project row ready_fall.
+   * - A latch set as soon as PGOOD's comparator trips wakes the active loop 47 mV to 126 mV below its level, so with STATE tied the OTA rails and the limit current flows for 5 us to 40 us, and READY rises while VOUT is still low.
+     - serious
+     - PGOOD and the latch rise about 2 ms after the comparator goes high, and the timer restarts whenever the comparator falls.
+     - powerup_peak_current, hot_plug_current and pgood_delay.
+   * - After VIN dips to 0.5 V, VOUT stays near 1.2 V through the pass devices' junctions, so a comparator that reads high with no bias sets the latch and pulses PGOOD while its bias restarts.
+     - moderate
+     - The comparator reads low with no bias, and PGOOD and the latch's set input are held low until tnr_bias reports a running reference.
+     - Project row pgood_low_dip.
+   * - A latch cleared when the reference stops could clear in a brown-out to 1.9 V, shut the active loop off under 10 mA, and never set again.
+     - moderate
+     - A VIN detector of the latch's own clears it below about 1.5 V, below 1.9 V at every corner.
+     - Project row brownout_recovery.

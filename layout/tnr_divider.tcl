@@ -202,6 +202,9 @@ foreach chain {bottom top} {
             set a [column_x [lindex $order $i]]
             set b [column_x [lindex $order [expr {$i + 1}]]]
             run [band_y $r $side $chain] $a $b [list $a $b]
+            if {$chain eq "top" && $r == 0 && $i == 18} {
+                set tap_joint [list [expr {($a + $b) / 2.0}] [band_y $r $side $chain]]
+            }
         }
         set side [expr {$side eq "above" ? "below" : "above"}]
         set last [column_x [lindex $order end]]
@@ -322,10 +325,16 @@ dict lappend spine_points S0 $trim_node(S0) $y_s0
 foreach name {S1 S2 S3 S4 VOUT} { dict lappend spine_points $name $trim_node($name) }
 dict for {name ys} $spine_points { spine $left_spine($name) $ys }
 
+# the tap 19 units above FB rises on metal3 over the top row and out past the ring
+lassign $tap_joint tap_x tap_y
+set tap_out [expr {$y_high + 0.9 + 2.0}]
+spine $tap_x [list $tap_y $tap_out]
+
 # ports
 port_label VSS metal1 [expr {$x_low - 0.8}] [expr {($y_low + $y_high) / 2.0}]
 port_label VOUT metal2 [expr {$right_spine(FB) + 2.5}] $trim_node(VOUT)
 port_label FB metal3 $right_spine(FB) [expr {$fb_strap + 1.0}]
+port_label TAP metal3 $tap_x $tap_out
 
 select top cell
 puts "tnr_divider: [box width] by [box height] internal units"

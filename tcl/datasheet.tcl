@@ -28,6 +28,27 @@ set entries {
     {regulator state_hysteresis "STATE hysteresis" "slow sweep through 1 kohm" min core}
     {regulator state_pulldown "STATE pull-down current" "STATE at 1.8 V" max core}
     {regulator trim_settling "Settling error at the end of the trim wait" "code 0 to 31 and 31 to 0, 5 uA" max core}
+    {regulator standby_iq_corners "Standby quiescent current" "no load, 4.0 V, every corner" max core}
+    {regulator powerup_peak_current "Supply current after the power-up ramp" "STATE tied to VOUT, after a 100 us ramp" max core}
+    {regulator hot_plug_current "Current from a hot-plugged store" "100 uF through 10 ohm, after its first 5 us" max core}
+    {regulator hot_plug_settled "Output error after a hot plug" "40 ms after the store is switched on" max core}
+    {regulator brownout_recovery "Output error after a brown-out" "VIN at 1.9 V for 100 us, 10 mA, 200 us after" max core}
+    {regulator limit_floor "Current limit" "VOUT 100 mV low, 3.0 V on ss at 0 C and 70 C" min core}
+    {regulator limit_ceiling "Current limit" "VOUT 100 mV low, ff at 4.0 V and 70 C" max core}
+    {regulator short_current "Supply current into a short" "0.5 ohm in active mode" max core}
+    {regulator short_recovery_overshoot "Overshoot when a short is removed" "above 1.8 V, 10 mA" max core}
+    {regulator limit_phase_margin "Current-limit loop phase margin" "0.5 ohm short" min core}
+    {regulator pgood_threshold "PGOOD rising threshold" "percent of the output level, code 16" max core}
+    {regulator pgood_hysteresis "PGOOD hysteresis" "slow VOUT ramp" min core}
+    {regulator pgood_delay "PGOOD delay" "after the comparator rises" min core}
+    {regulator pgood_low_powerup "PGOOD level before VOUT reaches 1.6 V" "power-up, STATE low and tied" max core}
+    {regulator pgood_low_dip "PGOOD level before VOUT reaches 1.6 V" "after VIN dips to 0.5 V" max core}
+    {regulator pgood_handover "Lowest PGOOD level" "through the handover" min core}
+    {regulator ready_delay "READY delay" "from STATE rising" max core}
+    {regulator ready_delay_hot_low "READY delay" "from STATE rising, 70 C and 2.2 V" max core}
+    {regulator ready_fall "READY fall" "from STATE falling" max core}
+    {regulator handover_at_ready "Handover drop" "10 mA step as READY rises" max core}
+    {regulator handover_at_ready_hot_low "Handover drop" "10 mA step as READY rises, 70 C and 2.2 V" max core}
     {tnr_divider divider_step_error "Trim step error" "all 32 codes" max divider}
     {tnr_standby_ota standby_ota_offset "Standby OTA input offset" "3 sigma about the mean of 30 samples" max ota}
     {regulator standby_ota_gain "Standby OTA gain" "3.0 V, 0.1 uA to 60 uA pass-gate levels" min blocks}

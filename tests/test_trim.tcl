@@ -391,8 +391,9 @@ tcltest::test bench-12 {the deck includes the header, cells and macro by absolut
         [expr {"vreference reference 0 1.2" in $deck}] \
         [expr {"rreference reference vref 10k" in $deck}] \
         [expr {"resr esr 0 0.1" in $deck}] \
-        [expr {"xdut vin 0 vout vref state trim0 trim1 trim2 trim3 trim4 tnr_regulator" in $deck}]
-} -result {{tnr_regulator trim search} {.include /run/header.spice} {.include /run/cells.spice} 1 1 1 1 1 1}
+        [expr {[lindex $deck 4] eq ".include [file join $project benches status_pins.spice]"}] \
+        [expr {"xdut vin 0 vout vref state trim0 trim1 trim2 trim3 trim4 pgood ready tnr_regulator" in $deck}]
+} -result {{tnr_regulator trim search} {.include /run/header.spice} {.include /run/cells.spice} 1 1 1 1 1 1 1}
 
 tcltest::test bench-13 {a missing setting fails} -body {
     set saved [array get ::env SIGNOFF_DIR]

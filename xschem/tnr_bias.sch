@@ -293,6 +293,12 @@ N 2120 200 2360 200 {}
 N 2360 200 2400 200 {}
 N 2400 200 2520 200 {}
 N 2520 200 2560 200 {}
+N 2560 200 2820 200 {}
+N 2820 200 2860 200 {}
+N 2860 200 3120 200 {}
+N 3120 200 3160 200 {}
+N 3160 200 3420 200 {}
+N 3420 200 3460 200 {}
 N 500 -380 500 -360 {}
 N -20 -100 60 -100 {}
 N 320 -530 420 -530 {}
@@ -351,3 +357,35 @@ N 2520 -430 2640 -430 {}
 C {opin.sym} 2640 -430 0 0 {name=p9 lab=READY}
 N -520 -460 -400 -460 {}
 C {opin.sym} -400 -460 0 0 {name=p10 lab=RUN}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 -200 0 0 {name=M26 W=500 L=2 nf=1 mult=1 ad=145.0 as=145.0 pd=1000.58 ps=1000.58 nrd=0.00058 nrs=0.00058 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {about 24 uA at tt with its drain near 0.85 V,
+so the limit sits near 25 mA. L of 2 rather
+than 4 quarters its gate area, which the
+active gate line must charge at each wake} 2920 -280 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2740 -200 0 0 {name=l44 sig_type=std_logic lab=VA}
+N 2740 -200 2780 -200 {}
+N 2820 -200 2860 -200 {}
+N 2860 -200 2860 200 {}
+N 2820 -170 2820 200 {}
+N 2820 -270 2820 -230 {}
+C {iopin.sym} 2820 -270 0 0 {name=p11 lab=ILIM}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3100 -200 0 0 {name=M27 W=14 L=4 nf=1 mult=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 nrd=0.020714 nrs=0.020714 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {0.5 uA through the diode that
+biases the sense cascode} 3220 -280 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3040 -200 0 0 {name=l45 sig_type=std_logic lab=VA}
+N 3040 -200 3080 -200 {}
+N 3120 -200 3160 -200 {}
+N 3160 -200 3160 200 {}
+N 3120 -170 3120 200 {}
+N 3120 -270 3120 -230 {}
+C {iopin.sym} 3120 -270 0 0 {name=p12 lab=ILC}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3400 -200 0 0 {name=M28 W=3 L=4 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.096667 nrs=0.096667 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {0.1 uA that discharges the
+hold capacitor of the limit} 3520 -280 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3340 -200 0 0 {name=l46 sig_type=std_logic lab=VA}
+N 3340 -200 3380 -200 {}
+N 3420 -200 3460 -200 {}
+N 3460 -200 3460 200 {}
+N 3420 -170 3420 200 {}
+N 3420 -270 3420 -230 {}
+C {iopin.sym} 3420 -270 0 0 {name=p13 lab=ILP}

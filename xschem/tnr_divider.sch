@@ -12,6 +12,7 @@ C {ipin.sym} 560 100 0 0 {name=p5 lab=TRIM1}
 C {ipin.sym} 560 -100 0 0 {name=p6 lab=TRIM2}
 C {ipin.sym} 560 -300 0 0 {name=p7 lab=TRIM3}
 C {ipin.sym} 560 -500 0 0 {name=p8 lab=TRIM4}
+C {opin.sym} 1500 450 0 0 {name=p9 lab=TAP}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 -500 0 0 {name=R4[15:0] L=17.88 model=res_high_po_0p35 spiceprefix=X mult=1}
 T {16 units, next to VOUT so its
 switch source stays at VOUT} 140 -525 0 0 0.2 0.2 {}
@@ -45,13 +46,24 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 0 300 0 0 {name=R0 L=17.88 model=res_high_
 T {one unit of 18.75 kohm with its heads,
 the trim step of 3.75 mV} 140 275 0 0 0.2 0.2 {}
 N -20 300 -220 300 {lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 500 0 0 {name=RF[143:0] L=17.88 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {144 fixed units, so code 16
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 500 0 0 {name=RF[124:0] L=17.88 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {125 of the 144 fixed units, so code 16
 gives 1.8 V from 1.2 V} 140 475 0 0 0.2 0.2 {}
-N 0 470 0 440 {lab=S0,FIXED[142:0]}
-C {lab_pin.sym} 0 440 2 0 {name=l9 lab=S0,FIXED[142:0]}
-N 0 530 0 560 {lab=FIXED[142:0],FB}
-C {lab_pin.sym} 0 560 2 0 {name=l10 lab=FIXED[142:0],FB}
+N 0 470 0 440 {lab=S0,FIXED[123:0]}
+C {lab_pin.sym} 0 440 2 0 {name=l9 lab=S0,FIXED[123:0]}
+N 0 530 0 560 {lab=FIXED[123:0],TAP}
+C {lab_pin.sym} 0 560 2 0 {name=l10 lab=FIXED[123:0],TAP}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1100 420 0 0 {name=RT[18:0] L=17.88 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {19 fixed units below TAP, which then sits
+at 320/339 of VOUT when FB equals VREF} 1140 340 0 0 0.2 0.2 {}
+N 1100 390 1100 360 {lab=TAP,TAPLEG[17:0]}
+C {lab_pin.sym} 1100 360 2 0 {name=l19 lab=TAP,TAPLEG[17:0]}
+N 1100 450 1100 480 {lab=TAPLEG[17:0],FB}
+C {lab_pin.sym} 1100 480 2 0 {name=l20 lab=TAPLEG[17:0],FB}
+N 1080 420 1040 420 {lab=VSS}
+C {lab_pin.sym} 1040 420 0 0 {name=l21 lab=VSS}
+N 1500 450 1440 450 {lab=TAP}
+C {lab_pin.sym} 1440 450 0 0 {name=l22 lab=TAP}
 N -20 500 -220 500 {lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 700 0 0 {name=RB[319:0] L=17.88 model=res_high_po_0p35 spiceprefix=X mult=1}
 T {320 units, W of 0.35 um keeps the

@@ -10,6 +10,9 @@ C {ipin.sym} -600 0 0 0 {name=p3 lab=STATE}
 C {opin.sym} 2180 -120 0 0 {name=p4 lab=ACT}
 C {opin.sym} 1600 -200 0 0 {name=p5 lab=ACTB}
 C {ipin.sym} -600 200 0 0 {name=p6 lab=VN}
+C {ipin.sym} -600 -560 0 0 {name=p7 lab=SET}
+C {lab_pin.sym} -520 -560 0 1 {name=l191 lab=SET}
+N -600 -560 -520 -560 {lab=SET}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -420 120 0 0 {name=M0 W=0.42 L=2.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -440 120 0 0 {name=l7 lab=VN}
 N -400 120 -380 120 {lab=VSS}
@@ -98,10 +101,9 @@ N 1820 -300 1840 -300 {lab=VIN}
 N 1840 -300 1840 -330 {lab=VIN}
 N 1840 -330 1820 -330 {lab=VIN}
 N 1820 -330 1820 -440 {lab=VIN}
-N 1420 120 1440 120 {lab=VSS}
-N 1440 120 1440 150 {lab=VSS}
-N 1440 150 1420 150 {lab=VSS}
-N 1420 150 1420 300 {lab=VSS}
+N 1420 150 1420 210 {lab=STACK}
+N 1420 270 1420 300 {lab=VSS}
+C {lab_pin.sym} 1420 120 2 0 {name=l190 lab=VSS}
 N 1820 120 1840 120 {lab=VSS}
 N 1840 120 1840 150 {lab=VSS}
 N 1840 150 1820 150 {lab=VSS}
@@ -177,8 +179,114 @@ VIN ramps before VN} 760 360 0 0 0.2 0.2 {}
 T {M11, M12: strong NMOS, weak PMOS,
 so Y falls at X near 0.8 V, before
 the drivers move, and X snaps} 960 360 0 0 0.2 0.2 {}
-T {M7, M8: weak NMOS, so ACTB
-stays at VIN until X passes
-1.1 V; M9, M10 make ACT;
+T {M7, M8, M13, M14: NAND of X and Q;
+weak M8, so ACTB stays at VIN
+until X passes 1.1 V; M14 is
+strong, so it barely moves that
+threshold; M9, M10 make ACT;
 short, their loads are gates} 1340 360 0 0 0.2 0.2 {}
-T {C2, C3: estimated wire load} 1560 -640 0 0 0.2 0.2 {}
+T {C2, C3, C4, C6 to C9: estimated wire load} 1560 -640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -400 900 0 0 {name=M15 W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} -380 870 2 0 {name=l200 lab=VIN}
+C {lab_pin.sym} -380 930 2 0 {name=l201 lab=D}
+C {lab_pin.sym} -420 900 0 0 {name=l202 lab=D}
+C {lab_pin.sym} -380 900 2 0 {name=l203 lab=VIN}
+C {sky130_fd_pr/nfet_05v0_nvt.sym} -400 1100 0 0 {name=M16 W=1 L=10 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_05v0_nvt spiceprefix=X}
+C {lab_pin.sym} -380 1070 2 0 {name=l204 lab=D}
+C {lab_pin.sym} -380 1130 2 0 {name=l205 lab=VSS}
+C {lab_pin.sym} -420 1100 0 0 {name=l206 lab=VSS}
+C {lab_pin.sym} -380 1100 2 0 {name=l207 lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -100 900 0 0 {name=M17 W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} -80 870 2 0 {name=l208 lab=VIN}
+C {lab_pin.sym} -80 930 2 0 {name=l209 lab=R}
+C {lab_pin.sym} -120 900 0 0 {name=l210 lab=D}
+C {lab_pin.sym} -80 900 2 0 {name=l211 lab=VIN}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -100 1100 0 0 {name=M18 W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} -80 1070 2 0 {name=l212 lab=R}
+C {lab_pin.sym} -80 1130 2 0 {name=l213 lab=VSS}
+C {lab_pin.sym} -120 1100 0 0 {name=l214 lab=D}
+C {lab_pin.sym} -80 1100 2 0 {name=l215 lab=VSS}
+C {devices/capa.sym} -250 1250 0 0 {name=C4 value=10f}
+C {lab_pin.sym} -250 1220 2 0 {name=l216 lab=D}
+C {lab_pin.sym} -250 1280 2 0 {name=l217 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 50 1000 0 0 {name=C5 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 50 970 2 0 {name=l218 lab=VIN}
+C {lab_pin.sym} 50 1030 2 0 {name=l219 lab=R}
+C {devices/capa.sym} 50 1250 0 0 {name=C6 value=10f}
+C {lab_pin.sym} 50 1220 2 0 {name=l220 lab=R}
+C {lab_pin.sym} 50 1280 2 0 {name=l221 lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 900 0 0 {name=M19 W=0.42 L=8 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 420 870 2 0 {name=l222 lab=VIN}
+C {lab_pin.sym} 420 930 2 0 {name=l223 lab=Q}
+C {lab_pin.sym} 380 900 0 0 {name=l224 lab=QB}
+C {lab_pin.sym} 420 900 2 0 {name=l225 lab=VIN}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 1100 0 0 {name=M20 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 420 1070 2 0 {name=l226 lab=Q}
+C {lab_pin.sym} 420 1130 2 0 {name=l227 lab=VSS}
+C {lab_pin.sym} 380 1100 0 0 {name=l228 lab=QB}
+C {lab_pin.sym} 420 1100 2 0 {name=l229 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 550 1100 0 0 {name=M23 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 570 1070 2 0 {name=l230 lab=Q}
+C {lab_pin.sym} 570 1130 2 0 {name=l231 lab=VSS}
+C {lab_pin.sym} 530 1100 0 0 {name=l232 lab=R}
+C {lab_pin.sym} 570 1100 2 0 {name=l233 lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 900 0 0 {name=M21 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 820 870 2 0 {name=l234 lab=VIN}
+C {lab_pin.sym} 820 930 2 0 {name=l235 lab=QB}
+C {lab_pin.sym} 780 900 0 0 {name=l236 lab=Q}
+C {lab_pin.sym} 820 900 2 0 {name=l237 lab=VIN}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 1100 0 0 {name=M22 W=0.42 L=8 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 820 1070 2 0 {name=l238 lab=QB}
+C {lab_pin.sym} 820 1130 2 0 {name=l239 lab=VSS}
+C {lab_pin.sym} 780 1100 0 0 {name=l240 lab=Q}
+C {lab_pin.sym} 820 1100 2 0 {name=l241 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 950 1060 0 0 {name=M24 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 970 1030 2 0 {name=l242 lab=QB}
+C {lab_pin.sym} 970 1090 2 0 {name=l243 lab=SETTAIL}
+C {lab_pin.sym} 930 1060 0 0 {name=l244 lab=SET}
+C {lab_pin.sym} 970 1060 2 0 {name=l245 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 950 1160 0 0 {name=M25 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 970 1130 2 0 {name=l246 lab=SETTAIL}
+C {lab_pin.sym} 970 1190 2 0 {name=l247 lab=VSS}
+C {lab_pin.sym} 930 1160 0 0 {name=l248 lab=D}
+C {lab_pin.sym} 970 1160 2 0 {name=l249 lab=VSS}
+C {devices/capa.sym} 700 1300 0 0 {name=C7 value=10f}
+C {lab_pin.sym} 700 1270 2 0 {name=l250 lab=Q}
+C {lab_pin.sym} 700 1330 2 0 {name=l251 lab=VSS}
+C {devices/capa.sym} 1100 1300 0 0 {name=C8 value=10f}
+C {lab_pin.sym} 1100 1270 2 0 {name=l252 lab=QB}
+C {lab_pin.sym} 1100 1330 2 0 {name=l253 lab=VSS}
+C {devices/capa.sym} 1250 -450 0 0 {name=C9 value=10f}
+C {lab_pin.sym} 1250 -480 2 0 {name=l254 lab=SET}
+C {lab_pin.sym} 1250 -420 2 0 {name=l255 lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 -300 0 0 {name=M13 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1520 -330 2 0 {name=l256 lab=VIN}
+C {lab_pin.sym} 1520 -270 2 0 {name=l257 lab=ACTB}
+C {lab_pin.sym} 1480 -300 0 0 {name=l258 lab=Q}
+C {lab_pin.sym} 1520 -300 2 0 {name=l259 lab=VIN}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 240 0 0 {name=M14 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1420 210 2 0 {name=l260 lab=STACK}
+C {lab_pin.sym} 1420 270 2 0 {name=l261 lab=VSS}
+C {lab_pin.sym} 1380 240 0 0 {name=l262 lab=Q}
+C {lab_pin.sym} 1420 240 2 0 {name=l263 lab=VSS}
+T {M15, M16: PMOS diode into a native sink
+at zero gate-source voltage, 0.2 nA to
+4 nA; D sits a diode drop below VIN and
+needs neither VN nor the reference} -600 1340 0 0 0.2 0.2 {}
+T {M17, M18: M17 copies M15's current, and
+the long M18 must carry it before R falls,
+so R clears the latch below about 1.5 V;
+both long so that the threshold holds
+over the corners} -150 1340 0 0 0.2 0.2 {}
+T {C5: lifts R with VIN in a fast
+power-up, while M17 is too weak
+to charge it} 0 720 0 0 0.2 0.2 {}
+T {M19 to M22: latch with no static current;
+M19 and M22 far weaker than M20 and M21,
+so a power-up and an op with SET low both
+settle with Q low; at 2:1 the op settled
+between the states at ss_cold} 350 1400 0 0 0.2 0.2 {}
+T {M23: clears Q while R is high,
+stronger than M19 by far} 500 1500 0 0 0.2 0.2 {}
+T {M24, M25: SET pulls QB low, only
+once D is up, so clearing wins} 900 1400 0 0 0.2 0.2 {}

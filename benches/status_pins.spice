@@ -1,0 +1,2 @@
+cpgood pgood 0 1p
+cready ready 0 1p
