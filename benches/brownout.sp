@@ -19,19 +19,16 @@ xdut vin 0 vout vref state trim0 trim1 trim2 trim3 trim4 pgood ready tnr_regulat
 .include $ROOT/spice/tnr_regulator.spice
 
 * latch set, as after a power-up
-* At 10 mA the circuit has a second operating point with the latch cleared and VOUT held low.
-.nodeset v(xdut.xmode.qb)=0
+* At 10 mA the circuit has a second operating point with the latch cleared and VOUT
+* held low, which op finds even with a nodeset, so the transient starts from an
+* operating point with the latch held set, released at time 0.
+.ic v(xdut.xmode.qb)=0
 
 .save v(vin) v(vout) v(pgood) v(xdut.act) v(xdut.xbias.vr) i(vsense)
 
 .control
-op
-.include operating_point_check.control
-print v(xdut.act)
-if v(xdut.act) < 1
-  echo "Error: the operating point left the active regulator off"
-end
 tran 20n 500u 0 100n
+.include latched_start_check.control
 set wr_singlescale
 set wr_vecnames
 wrdata brownout.txt v(vin) v(vout) v(pgood)

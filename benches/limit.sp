@@ -27,16 +27,17 @@ xdut vin 0 vout vref state trim0 trim1 trim2 trim3 trim4 pgood ready tnr_regulat
 .include $ROOT/spice/tnr_regulator.spice
 
 * latch set, as after a power-up
-* At 10 mA the circuit has a second operating point with the latch cleared and VOUT held low.
-.nodeset v(xdut.xmode.qb)=0
+* At 10 mA the circuit has a second operating point with the latch cleared and VOUT
+* held low, which op finds even with a nodeset, so the transient starts from an
+* operating point with the latch held set, released at time 0.
+.ic v(xdut.xmode.qb)=0
 
 .control
-op
-.include operating_point_check.control
-if v(xdut.act) < 1
-  echo "Error: the operating point left the active regulator off"
-end
 tran 1u 8.5m 0 1u
+.include latched_start_check.control
+set wr_singlescale
+set wr_vecnames
+wrdata limit.txt v(ramp) v(vout) i(vsupply)
 meas tran cap_a avg i(vsense) from=20u to=100u
 let cap_current_na = cap_a*1e9
 print cap_current_na
