@@ -18,6 +18,12 @@ iload vout 0 {iload}
 xdut vin 0 vout vref state trim0 trim1 trim2 trim3 trim4 pgood ready tnr_regulator
 .include $ROOT/spice/tnr_regulator.spice
 
+* latch set, as after a power-up
+* At 10 mA in active mode the circuit has a second operating point with the latch
+* cleared and VOUT pulled low, which op finds, so each transient starts from an
+* operating point with the latch held set, released at time 0.
+.ic v(xdut.xmode.qb)=0
+
 .control
 set worst = 0
 alterparam state = 0
