@@ -101,7 +101,7 @@ With STATE tied to VOUT through 1 kohm and VIN ramped from 0 V in 100 us, VOUT p
 Inrush when the regulator wakes itself
 --------------------------------------
 
-With STATE tied to VOUT, the active loop wakes with VOUT near the rising threshold of STATE and turns the wide pass device fully on to charge 4.7 uF. The peak supply current is 31 mA at ss_cold and 136 mA at ff_hot (powerup in the CI run of commit 906e193, extracted standby OTA and divider). No row limits it, and it is given in the datasheet as the inrush that such a node draws from its storage capacitor.
+With STATE tied to VOUT, the active loop wakes with VOUT near the rising threshold of STATE and turns the wide pass device fully on to charge 4.7 uF. The peak supply current is 31 mA at ss_cold and 136 mA at ff_hot (powerup in the CI run of commit 906e193, extracted standby OTA and divider). It was first given in the datasheet as the inrush that such a node draws from its storage capacitor. The power-on latch of tnr_mode now keeps the active loop off until PGOOD first rises, so the standby pass device alone charges the output, and the peak after the ramp is 0.48 mA at ss_cold, 1.20 mA at tt and 2.18 mA at ff_hot against the project's 5 mA (powerup, signoff sim at each corner on the circuit of commit 5521cfa, schematic with the standby OTA and divider extracted).
 
 Mode sinks kicking the bias master
 ----------------------------------
@@ -192,3 +192,63 @@ Load mode pasted into a source expression
 -----------------------------------------
 
 The first load curve deck wrote the load as {1 - active}*v(x) in a B-source. ngspice pastes a parameter into such an expression without parentheses, so it read 1 - 0*v(x), and VOUT went to -43 V. The mode is now a parameter of its own (standby = 1 - active) that the expression multiplies.
+
+PGOOD timer threshold that followed VIN
+---------------------------------------
+
+The first PGOOD timer charged its capacitor into the input of a logic inverter, whose threshold is a fraction of VIN, so the delay after the comparator grew with the supply. The capacitor now charges through a device whose gate sits at VREF, which passes the charge until the timer node nears VREF less its gate-source voltage and then lets the output rise. The threshold no longer follows VIN, and the delay is 1.81 ms to 3.57 ms over the three corners against at least 1.4 ms (status, signoff sim at each corner, schematic with the standby OTA and divider extracted).
+
+PGOOD hysteresis device
+-----------------------
+
+The first hysteresis device of the PGOOD comparator was a switched copy of the TAP-side input device, which doubled that side while the comparator was high and gave more hysteresis than a 20 mV row needs. It was narrowed to W = 2.2 um beside the input's 4 um, and the hysteresis is now 31 mV to 39 mV at VOUT over the three corners (status, signoff sim, schematic with the standby OTA and divider extracted).
+
+Latch operating point between its states
+----------------------------------------
+
+The power-on latch in tnr_mode has no static current, and with its two inverters sized 2 to 1 an operating point with SET low settled between the states at ss_cold, which left ACTB part way between the rails. The inverter that pulls Q up and the one that pulls QB down are now far weaker than the other two (L = 8 um against L = 0.5 um), so a power-up and an operating point with SET low both settle with the latch cleared.
+
+Two operating points at full load
+---------------------------------
+
+With the latch in place the limit and brown-out benches, which start in active mode at 10 mA, stopped at an operating point with the latch cleared, ACT at 7 nV and VOUT held low by the load, and the 10 mA point of the regulation bench found VOUT at -1.41 V (signoff sim at tt on commit 5521cfa). Both states are DC solutions there, because the standby pass device cannot hold 10 mA, so PGOOD never rises to set the latch. A .nodeset on the latch's nodes did not move op out of the cleared state. These benches now give the latch's QB node an initial condition of 0 V, which the transient's own operating point holds and releases at time 0, and the limit and brown-out benches check the reference and ACT at that point. A real part reaches this state only through PGOOD, which the power-up and hot-plug benches run.
+
+Active operating point at ff_hot
+--------------------------------
+
+After the join, the handover bench after a long idle period failed its settling check at ff_hot with 14.4 mA in the output capacitor, and iq_active with 80 nA. Their operating point in active mode at no load had not converged within ngspice's default 100 iterations, gmin and source stepping failed too, and ngspice fell back to a transient operating point that stopped with VOUT at 1.44 V and PGA 2 V below VIN. Every bench of the regulator now allows 1000 iterations, as the trim bench already did, and both rows are met (handover_after_idle 23.8 mV, active_iq 26.6 uA at ff_hot, signoff sim).
+
+Comparison written as a redirection
+-----------------------------------
+
+The first status dip and power-up decks computed the PGOOD level below 1.6 V with ``<`` in a let, which the control language took as a redirection of the output into a file, so the vector was never made. The decks compare with ``lt``.
+
+Effect of the current limit at 70 C and 2.2 V
+---------------------------------------------
+
+At 2.2 V the pass device runs out of drive a little above 10 mA, so the limit must leave the 10 mA rows where they were. With the macro's limit removed and the sense drain tied to VOUT, and with it in place, the rows at 70 C and 2.2 V read as below (regulation and handover, signoff sim on the circuit of commit 45ab145, schematic with the standby OTA and divider extracted). The limit moves each by under 0.02 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Corner
+     - Without the limit
+     - With the limit
+   * - regulation_hot_low
+     - ss_cold
+     - 30.006 mV
+     - 30.025 mV
+   * - regulation_hot_low
+     - ff_hot
+     - 28.645 mV
+     - 28.661 mV
+   * - handover_hot_low
+     - ss_cold
+     - 32.911 mV
+     - 32.929 mV
+   * - handover_hot_low
+     - ff_hot
+     - 31.436 mV
+     - 31.450 mV
+
