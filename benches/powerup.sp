@@ -1,6 +1,6 @@
 power-up from VIN with STATE driven low, tied to VOUT or floating
 * state_connection: 0 drives STATE low, 1 ties it to VOUT, 2 leaves the pin alone
-.param code=16 state_connection=0 loaded=0
+.param code=16 state_connection=0 load_resistance=1e12
 
 * board
 vsupply supply 0 pwl(0 0 100u {vdd})
@@ -21,14 +21,14 @@ vsense sense 0 0
 
 * 0.1 uA once VIN is up, fading below 0.1 V so it cannot pull VOUT under ground
 bload vout 0 i = 0.1u * (time > 100u ? 1 : 0) * min(max(v(vout)/0.1, 0), 1)
-* with loaded=1, twice the start-up load (0.1 mA at 1.8 V) from the start
-rheavy vout 0 {loaded == 1 ? 18k : 1e12}
+* a resistive load from the start, open unless a row sets it
+rload vout 0 {load_resistance}
 
 xdut vin 0 vout vref state trim0 trim1 trim2 trim3 trim4 pgood ready tnr_regulator
 .include $ROOT/spice/tnr_regulator.spice
 
 .csparam connection = {state_connection}
-.csparam load_connection = {loaded}
+.csparam load_ohms = {load_resistance}
 .save v(vin) v(vout) v(state) v(pgood) v(xdut.act) v(xdut.xbias.vr) i(vsupply)
 
 .control
@@ -52,6 +52,6 @@ if reference_mv < 1
   echo "Error: the current reference did not start"
 end
 let error_mv = 1000*abs(vout_v - 1.8)
-print connection load_connection error_mv peak_supply_ma peak_after_ramp_ma pgood_early_v pgood_end_v
+print connection load_ohms error_mv peak_supply_ma peak_after_ramp_ma pgood_early_v pgood_end_v
 .endc
 .end

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed against the specification before design work, by reading and hand calculation from the kit's model cards, and a second reading of the plan added two cases. The first built circuit was then reviewed by simulation of its schematic netlists, and the changed plan once more by reading, which added the cases from power-up with STATE tied to VOUT onwards. Each case below is kept with its fix and with the bench or test that covers it.
 
-The circuit with its drawn standby OTA and divider was then reviewed by simulation at tt, ss_cold and ff_hot, which found that nothing bounds the active pass current and nothing tells the node when VOUT is valid. The plan beyond the specification that followed (a power-on latch, a current limit, PGOOD and READY) was read twice more. Those cases stand in the second table.
+The circuit with its drawn standby OTA and divider was then reviewed by simulation at tt, ss_cold and ff_hot, which found that nothing bounds the active pass current and nothing tells the node when VOUT is valid. The plan beyond the specification that followed (a power-on latch, a current limit, PGOOD and READY) was read twice more, and a build that joined the first cuts of those parts was simulated once. Those cases stand in the second table.
 
 .. list-table::
    :header-rows: 1
@@ -138,3 +138,12 @@ The circuit with its drawn standby OTA and divider was then reviewed by simulati
      - moderate
      - A VIN detector of the latch's own clears it below about 1.5 V, below 1.9 V at every corner.
      - Project row brownout_recovery.
+   * - Until PGOOD first rises only the standby pass device feeds VOUT, at 0.48 mA at ss_cold to 2.2 mA at ff_hot with full gate drive. A power-up into 1 mA held VOUT at 0.81 V at ss_cold, and a 0.25 mA load left VOUT at 1.645 V and PGOOD low, with or without the latch.
+     - moderate
+     - The datasheet gives the start-up load (under 50 uA until PGOOD rises) with the standby pass device's drive at each corner, and says that a larger load holds the regulator in standby with VOUT low until the load falls.
+     - Project rows powerup_loaded and powerup_loaded_pgood, a power-up into 18 kohm (twice the start-up load) with STATE low and tied, at every corner.
+   * - In a build that joined the three first cuts, the brown-out bench's operating point at 10 mA with STATE high settled with the latch cleared at every corner, iq_active at ff_hot failed its settling check with 80 nA in the output capacitor, and the limit decks placed the macro with its old ports.
+     - moderate
+     - Benches that start in active mode at full load hold the latch set at the transient's operating point and release it at time 0, every bench allows 1000 iterations at an operating point, and the limit decks place the macro with PGOOD, READY and the sense port.
+     - brownout_recovery, active_iq, limit_floor, limit_ceiling, short_current, short_recovery_overshoot and limit_phase_margin.
+
