@@ -29,6 +29,8 @@ set entries {
     {regulator state_pulldown "STATE pull-down current" "STATE at 1.8 V" max core}
     {regulator trim_settling "Settling error at the end of the trim wait" "code 0 to 31 and 31 to 0, 5 uA" max core}
     {regulator standby_iq_corners "Standby quiescent current" "no load, 4.0 V, every corner" max core}
+    {regulator powerup_loaded "Output error after power-up into 18 kohm" "STATE low and tied, 40 ms after a 100 us ramp" max core}
+    {regulator powerup_loaded_pgood "PGOOD after power-up into 18 kohm" "STATE low and tied, 40 ms after a 100 us ramp" min core}
     {regulator powerup_peak_current "Supply current after the power-up ramp" "STATE tied to VOUT, after a 100 us ramp" max core}
     {regulator hot_plug_current "Current from a hot-plugged store" "100 uF through 10 ohm, after its first 5 us" max core}
     {regulator hot_plug_settled "Output error after a hot plug" "40 ms after the store is switched on" max core}

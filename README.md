@@ -4,18 +4,23 @@ The tetherless node regulator is a SKY130 hard macro that supplies 1.8 V to an e
 
 In standby an NMOS-input five-transistor OTA drives a small pass PMOS directly and holds loads up to 50 uA on under 0.8 uA of quiescent current. In active mode a larger five-transistor OTA drives a wide pass PMOS through a native NMOS source follower and holds 10 mA. The idle regulator has its pass gate pulled to VIN and its OTA bias cut. The active OTA carries a designed offset, so that its level at light load lies below the standby level and a wake never lifts the output (13.0 mV to 13.6 mV below at code 16 over the three corners, wake bench in the CI run below, extracted standby OTA and divider). Its output is held at VIN until the bias cell reports that the active tail current flows. The divider is made of res_high_po units, and five binary-weighted segments shorted by pin-driven switches move the output in steps of 3.75 mV. A production trim procedure in Tcl measures the untrimmed output at 27 C and 3.0 V, picks the code and verifies it, and computes the settling wait after each code change from the loop's measured response.
 
-The standby OTA and the divider are drawn in Magic and simulated from their extracted netlists in every row. The other six leaf cells are simulated from their schematics. A Verilog-A model of the standby loop and the divider, compiled by OpenVAF, takes its parameters from block runs of the extracted cells at each corner, agrees with the transistors' trimmed output, and gives the trim yield of 1,000 samples. The datasheet is doc/datasheet.rst.
+A power-on latch keeps the active regulator off after VIN comes up, whatever STATE does, until PGOOD first rises, so every power-up and every hot-plug of a charged storage capacitor charges the output through the small standby pass device alone. A current limit bounds the active pass current in a short, and two push-pull outputs in the VOUT domain tell the node when VOUT is within its window (PGOOD) and when the active regulator holds the output after STATE rises (READY).
+
+The standby OTA and the divider are drawn in Magic and simulated from their extracted netlists in every row. The other eight leaf cells, among them the current limit (tnr_limit) and the status cell (tnr_status), are simulated from their schematics with estimated wire loads until they are drawn, and signoff/pending lists them. A Verilog-A model of the standby loop and the divider, compiled by OpenVAF, takes its parameters from block runs of the extracted cells at each corner, agrees with the transistors' trimmed output, and gives the trim yield of 1,000 samples. The datasheet is doc/datasheet.rst.
 
 ```
- VIN ──┬──────────────┬─────────────────────────────┬───────────────────────┐
-       │              │                             │                       │
-   tnr_bias    tnr_standby_ota ─── PGS ──── tnr_standby_pass ───────────────┤
-   (beta             │                                                      │
-   multiplier, tnr_active_ota ── OAS ── tnr_follower ── PGA ── tnr_active_pass ──┬── VOUT
-   start-up,         │                  (and bleed)                              │
-   READY)            │                                                           │
- STATE ── tnr_mode ── ACT, ACTB to every enable and pull-up                      │
- VREF ─── both OTA reference inputs       FB ── both OTA feedback inputs ◄── tnr_divider ◄── TRIM[4:0]
+ VIN ─┬──────────────┬───────────────────────────┬──────────────────────┐
+      │              │                           │                      │
+  tnr_bias    tnr_standby_ota ──── PGS ──── tnr_standby_pass ───────────┤
+  (beta        (5T, NMOS pair)               (small PMOS, pull-up)      │
+  multiplier,        │                                                  │
+  start-up,   tnr_active_ota ── OAS ── tnr_follower ── PGA ── tnr_active_pass ─┬── VOUT
+  READY)       (5T, NMOS pair,   ▲      (native SF, sink)   (wide PMOS, sense, │
+      │         preset to VIN)   │                           pull-up)          │
+      │                      tnr_limit ◄──── sense current ◄─────┘             │
+  STATE ── tnr_mode ── ACT, ACTB (VIN domain) to every enable and pull-up      │
+  VREF ── both OTA reference inputs      FB ── both OTA feedback inputs ◄── tnr_divider ◄── TRIM[4:0]
+  PGOOD, READY ◄── tnr_status ◄── PGOOD tap of tnr_divider, VREF, READY of tnr_bias
 ```
 
 ## Pins
@@ -28,6 +33,8 @@ The standby OTA and the divider are drawn in Magic and simulated from their extr
 | VREF | analog input | 1.2 V | reference, gate load only |
 | STATE | logic input | 0 V or VOUT | high selects the active regulator, with hysteresis and a weak pull-down |
 | TRIM0 to TRIM4 | logic inputs | 0 V or VOUT | bit i high puts a segment of 2^i units in series |
+| PGOOD | logic output | 0 V or VOUT | high while VOUT is above 94.4 percent of its trimmed level, low from power-up until then |
+| READY | logic output | 0 V or VOUT | high once the active regulator holds the output after STATE rises, low in standby |
 
 The node must keep its load under 50 uA before it lowers STATE, and wait 20 us after raising STATE before it draws more. The regulator only sources current. STATE may be tied to VOUT, in which case the regulator passes from standby into active mode by itself during power-up. STATE reads high above 1.39 V and low below 0.92 V at every corner (mode bench in the CI run below, schematic with the standby OTA and divider extracted), and its pull-down draws at most 34 nA from the driver.
 
