@@ -10,7 +10,7 @@ CROSSINGS_CONFIG := benches/crossings.toml
 CROSSINGS_BENCHES := startup loop_standby regulation loop_active handover divider mode powerup wake
 CURVES := build/curves
 CURVES_CONFIG := benches/curves.toml
-CURVES_BENCHES := loop_standby loop_active psrr handover wake powerup curve_load curve_line curve_trim curve_noise
+CURVES_BENCHES := loop_standby loop_active psrr handover wake powerup limit curve_load curve_line curve_trim curve_noise
 PLOT_VENV := build/venv
 PLOT_PYTHON := $(PLOT_VENV)/bin/python
 

@@ -359,6 +359,39 @@ def powerup(runs, out):
     return figures
 
 
+def current_limit(runs, out):
+    drawing, axes = figure()
+    figures = {}
+    for corner in CORNERS:
+        current = runs.value("limit", corner)
+        data = runs.table("limit", "limit", corner, "limit.txt", ["time", "v(ramp)", "v(vout)", "i(vsupply)"], 100)
+        time = data["time"]
+        expect_span(f"limit {corner}", time, 0, 8.5e-3)
+        ramp = (time >= 0.1e-3) & (time <= 5.1e-3)
+        load, vout = data["v(ramp)"][ramp], data["v(vout)"][ramp]
+        expect_span(f"limit {corner} ramp", load, 10e-3, 60e-3)
+        threshold = data["v(vout)"][(time >= 50e-6) & (time <= 100e-6)].mean() - 0.1
+        first = int(np.argmax(vout < threshold))
+        if first == 0:
+            raise CurveError(f"limit {corner}: VOUT does not fall 100 mV on the ramp")
+        crossing = np.interp(threshold, [vout[first], vout[first - 1]], [load[first], load[first - 1]])
+        if abs(1000 * crossing - current) > 0.05:
+            raise CurveError(f"limit {corner}: the curve disagrees with the bench's own limit")
+        axes.plot(load * 1e3, vout, color=COLOURS[corner], label=f"{corner}, limit {current:.1f} mA")
+        axes.plot([current], [threshold], "o", markersize=4, color=COLOURS[corner])
+        figures[f"limit_ma {corner}"] = current
+    axes.axhline(1, color="0.5", linestyle=":", linewidth=0.8)
+    axes.text(59, 1.02, "load resistive below 1 V", fontsize=6.5, ha="right", va="bottom")
+    axes.set_xlim(10, 60)
+    axes.set_xlabel("Load setting (mA)")
+    axes.set_ylabel("VOUT (V)")
+    axes.set_title("Current limit in active mode, code 16, load ramp of 10 mA per ms", fontsize=9)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7, loc="lower left")
+    finish(drawing, out / "curve_limit.png", caption("tt, ss_cold and ff_hot"))
+    return figures
+
+
 # The kit's negative thermal noise of a fully-on switch must stay too small
 # to move the total.
 def noise_contributions(path, total):
@@ -425,7 +458,7 @@ def noise(runs, out):
     return figures
 
 
-CURVES = [load_regulation, line_regulation, trim, loop_gain, psrr, handover, powerup, noise]
+CURVES = [load_regulation, line_regulation, trim, loop_gain, psrr, handover, powerup, current_limit, noise]
 
 
 def draw_curves(runs_folder, out):
