@@ -151,7 +151,7 @@ The output noise is an estimate from .noise at the operating point, because ngsp
 Typical curves
 --------------
 
-The curves below were drawn by doc/curves.py from the printed output of `make curves` (benches/curves.toml) on the sources of commit 0c92b32, at code 16 on the schematic with the standby OTA and divider extracted. The yield histogram was drawn by the same script from the model bench's log of the CI run named above.
+The curves below other than the current limit were drawn by doc/curves.py from the printed output of `make curves` (benches/curves.toml) on the sources of commit 0c92b32, at code 16 on the schematic with the standby OTA and divider extracted. The yield histogram was drawn by the same script from the model bench's log of the CI run named above.
 
 .. image:: curve_load_regulation.png
    :alt: standby and active load regulation
@@ -162,6 +162,11 @@ Load regulation at the three corners. The standby output moves 0.28 mV to 0.47 m
    :alt: line regulation
 
 Line regulation at tt, in standby at 0.1 uA and in active mode at 10 mA.
+
+.. image:: curve_limit.png
+   :alt: output voltage against load through the current limit
+
+Output voltage through the current limit at the three corners, in active mode at code 16 as the load ramps from 10 mA to 60 mA in 5 ms (limit bench of `make curves` on the sources of commit 3c816bc, schematic with the standby OTA and divider extracted). The legend gives the load at which VOUT has fallen 100 mV below its level at 10 mA, and the bench's load turns resistive below 1 V.
 
 .. image:: curve_handover.png
    :alt: handover and return to standby
