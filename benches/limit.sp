@@ -37,7 +37,7 @@ tran 1u 8.5m 0 1u
 .include latched_start_check.control
 set wr_singlescale
 set wr_vecnames
-wrdata limit.txt v(ramp) v(vout) i(vsupply)
+wrdata limit.txt v(ramp) v(vout) i(vsense)
 meas tran cap_a avg i(vsense) from=20u to=100u
 let cap_current_na = cap_a*1e9
 print cap_current_na
@@ -47,8 +47,10 @@ print cap_current_na
 meas tran level avg v(vout) from=50u to=100u
 let threshold = level - 0.1
 meas tran limit_s when v(vout)=threshold fall=1
-meas tran limit_a find v(ramp) at=limit_s
-let limit_ma = 1000*limit_a
+meas tran load_a find v(ramp) at=limit_s
+* the output capacitor carries part of the ramp once VOUT falls, so its share is taken off
+meas tran cap_at_limit_a find i(vsense) at=limit_s
+let limit_ma = 1000*(load_a + cap_at_limit_a)
 
 * short and its removal
 meas tran short_a avg i(vsupply) from=6.4m to=6.5m

@@ -364,12 +364,14 @@ def current_limit(runs, out):
     figures = {}
     for corner in CORNERS:
         current = runs.value("limit", corner)
-        data = runs.table("limit", "limit", corner, "limit.txt", ["time", "v(ramp)", "v(vout)", "i(vsupply)"], 100)
+        data = runs.table("limit", "limit", corner, "limit.txt", ["time", "v(ramp)", "v(vout)", "i(vsense)"], 100)
         time = data["time"]
         expect_span(f"limit {corner}", time, 0, 8.5e-3)
         ramp = (time >= 0.1e-3) & (time <= 5.1e-3)
-        load, vout = data["v(ramp)"][ramp], data["v(vout)"][ramp]
-        expect_span(f"limit {corner} ramp", load, 10e-3, 60e-3)
+        setting, vout = data["v(ramp)"][ramp], data["v(vout)"][ramp]
+        expect_span(f"limit {corner} ramp", setting, 10e-3, 60e-3)
+        # the regulator's own output, the load less what the output capacitor gives
+        load = setting * np.clip(vout, 0, 1) + data["i(vsense)"][ramp]
         threshold = data["v(vout)"][(time >= 50e-6) & (time <= 100e-6)].mean() - 0.1
         first = int(np.argmax(vout < threshold))
         if first == 0:
@@ -380,10 +382,8 @@ def current_limit(runs, out):
         axes.plot(load * 1e3, vout, color=COLOURS[corner], label=f"{corner}, limit {current:.1f} mA")
         axes.plot([current], [threshold], "o", markersize=4, color=COLOURS[corner])
         figures[f"limit_ma {corner}"] = current
-    axes.axhline(1, color="0.5", linestyle=":", linewidth=0.8)
-    axes.text(59, 1.02, "load resistive below 1 V", fontsize=6.5, ha="right", va="bottom")
-    axes.set_xlim(10, 60)
-    axes.set_xlabel("Load setting (mA)")
+        axes.set_xlim(10, 40)
+    axes.set_xlabel("Output current (mA)")
     axes.set_ylabel("VOUT (V)")
     axes.set_title("Current limit in active mode, code 16, load ramp of 10 mA per ms", fontsize=9)
     axes.grid(True, alpha=0.3)

@@ -252,3 +252,8 @@ At 2.2 V the pass device runs out of drive a little above 10 mA, so the limit mu
      - 31.436 mV
      - 31.450 mV
 
+
+Limit read with the capacitor's share
+-------------------------------------
+
+The first limit bench read the limit as the load setting at the point where VOUT has fallen 100 mV. By then VOUT falls at about 1 V per ms, and the 4.7 uF output capacitor gives 1 mA to 3 mA of the load, so the reading overstated the regulator's own output current by that much. The bench now adds the capacitor's current, measured in its ground return, to the load at that point. The ceiling at ff_hot fell from 34.2 mA to 31.3 mA and the floor at 3.0 V and 0 C on ss from 24.6 mA to 21.5 mA, both still inside their rows (limit, signoff sim at each corner, schematic with the standby OTA and divider extracted).
