@@ -166,7 +166,7 @@ Line regulation at tt, in standby at 0.1 uA and in active mode at 10 mA.
 .. image:: curve_limit.png
    :alt: output voltage against load through the current limit
 
-Output voltage through the current limit at the three corners, in active mode at code 16 as the load ramps from 10 mA to 60 mA in 5 ms (limit bench of `make curves` on the sources of commit 3c816bc, schematic with the standby OTA and divider extracted). The legend gives the load at which VOUT has fallen 100 mV below its level at 10 mA, and the bench's load turns resistive below 1 V.
+Output voltage through the current limit at the three corners, in active mode at code 16 as the load ramps from 10 mA to 60 mA in 5 ms (limit bench of `make curves` on the sources of commit ba2f6ef, schematic with the standby OTA and divider extracted). The output current is the regulator's own, the load less what the output capacitor gives as VOUT falls, and the dot marks the limit, where VOUT has fallen 100 mV below its level at 10 mA. At ss_cold the limit loop lets the current pass the limit for a moment as VOUT starts to fall, before it settles at about 21.5 mA.
 
 .. image:: curve_handover.png
    :alt: handover and return to standby
