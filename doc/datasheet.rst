@@ -5,20 +5,25 @@ The tetherless node regulator (tnr_regulator) is a SKY130 hard macro that suppli
 
 Two regulators share the output, one trimmed feedback divider and one current reference, and the node's STATE pin selects which of them regulates. In standby an NMOS-input five-transistor OTA drives a small pass PMOS directly. In active mode a larger five-transistor OTA drives a wide pass PMOS through a native NMOS source follower. The idle regulator has its pass gate pulled to VIN and its OTA bias cut. The divider is made of res_high_po units, and five binary-weighted segments shorted by pin-driven switches move the output in steps of 3.75 mV over a range of about -58 mV to +57 mV.
 
+A power-on latch keeps the active regulator off after VIN comes up, whatever STATE does, until PGOOD first rises, so that every power-up and every hot-plug of a charged storage capacitor charges the output through the small standby pass device alone. A current limit bounds the active pass current in a short. Two push-pull outputs in the VOUT domain tell the node when VOUT is within its window (PGOOD) and when the active regulator holds the output after STATE rises (READY).
+
 Block diagram
 -------------
 
 .. code-block:: text
 
-    VIN ──┬──────────────┬─────────────────────────────┬──────────────────────────┐
-          │              │                             │                          │
-      tnr_bias    tnr_standby_ota ─── PGS ──── tnr_standby_pass ──────────────────┤
-      (beta              │                                                        │
-      multiplier, tnr_active_ota ── OAS ── tnr_follower ── PGA ── tnr_active_pass ┴── VOUT
-      start-up,          │                  (and bleed)                           │
-      READY)             │                                                        │
-    STATE ── tnr_mode ── ACT, ACTB to every enable and pull-up                    │
-    VREF ─── both OTA reference inputs     FB ── both OTA feedback inputs ◄── tnr_divider ◄── TRIM[4:0]
+     VIN ─┬──────────────┬───────────────────────────┬──────────────────────┐
+          │              │                           │                      │
+      tnr_bias    tnr_standby_ota ──── PGS ──── tnr_standby_pass ───────────┤
+      (beta        (5T, NMOS pair)               (small PMOS, pull-up)      │
+      multiplier,        │                                                  │
+      start-up,   tnr_active_ota ── OAS ── tnr_follower ── PGA ── tnr_active_pass ─┬── VOUT
+      READY)       (5T, NMOS pair,   ▲      (native SF, sink)   (wide PMOS, sense, │
+          │         preset to VIN)   │                           pull-up)          │
+          │                      tnr_limit ◄──── sense current ◄─────┘             │
+      STATE ── tnr_mode ── ACT, ACTB (VIN domain) to every enable and pull-up      │
+      VREF ── both OTA reference inputs      FB ── both OTA feedback inputs ◄── tnr_divider ◄── TRIM[4:0]
+      PGOOD, READY ◄── tnr_status ◄── PGOOD tap of tnr_divider, VREF, READY of tnr_bias
 
 .. list-table::
    :header-rows: 1
@@ -28,10 +33,10 @@ Block diagram
      - Function
      - View
    * - tnr_bias
-     - beta multiplier in weak inversion with a res_high_po resistor, start-up that draws nothing once started, mirrored outputs for every tail and sink, and a READY flag of the active tail
+     - beta multiplier in weak inversion with a res_high_po resistor, start-up that draws nothing once started, mirrored outputs for every tail and sink and for the limit's reference, a flag of the active tail and a flag of a running reference
      - schematic
    * - tnr_mode
-     - STATE input with hysteresis and a weak pull-down, level shift to VIN, drivers of ACT and ACTB
+     - STATE input with hysteresis and a weak pull-down, level shift to VIN, the power-on latch with its VIN detector, drivers of ACT and ACTB
      - schematic
    * - tnr_standby_ota
      - NMOS input pair in common centroid, PMOS mirror load, tail with series enable
@@ -46,11 +51,17 @@ Block diagram
      - native NMOS source follower, its switched sink and the switched VOUT bleed
      - schematic
    * - tnr_active_pass
-     - wide pass PMOS and its gate pull-up
+     - wide pass PMOS of W = 1500 um and L = 1 um, a sense PMOS of W = 1.5 um beside it, and the gate pull-up
+     - schematic
+   * - tnr_limit
+     - cascode that holds the sense drain at VOUT, comparison with a copy from tnr_bias, hold capacitor of the limit's dominant pole, native follower that lifts OAS, cut in standby
      - schematic
    * - tnr_divider
-     - 495 res_high_po units, five PMOS trim switches with their wells at VOUT, feed-forward capacitor
+     - 495 res_high_po units, five PMOS trim switches with their wells at VOUT, feed-forward capacitor, and the PGOOD tap 19 units above FB
      - drawn
+   * - tnr_status
+     - PGOOD comparator with hysteresis on the divider's tap against VREF, the PGOOD timer, the latch's set output, and the push-pull drivers of PGOOD and READY
+     - schematic
 
 Pins
 ----
@@ -87,6 +98,14 @@ Pins
      - logic inputs
      - 0 V or VOUT
      - bit i high puts a segment of 2^i units in series with the divider's top
+   * - PGOOD
+     - logic output
+     - 0 V or VOUT
+     - high while VOUT is above 94.4 percent of its trimmed level, low from power-up until then
+   * - READY
+     - logic output
+     - 0 V or VOUT
+     - high once the active regulator holds the output after STATE rises, low in standby
 
 Operating conditions
 --------------------
@@ -130,6 +149,16 @@ Operating conditions
      -
      - 10
      - mA
+   * - Load until PGOOD first rises (start-up load)
+     - 0
+     -
+     - 50
+     - uA
+   * - Load on PGOOD and READY, a CMOS input
+     -
+     - 1
+     -
+     - pF
    * - STATE and TRIM high level
      -
      - VOUT
@@ -221,7 +250,140 @@ The node must follow two timing rules, because each regulator holds its own load
    * - STATE falls
      - The load is under 50 uA before the edge. The output returns to the trimmed window within 2 ms, because the regulator only sources current and the active level at light load lies below the standby level.
 
-STATE may be tied to VOUT. At power-up the regulator then starts in standby and passes into active mode by itself as VOUT rises. With STATE low or floating it powers up in standby. In both cases the output is within 60 mV of 1.8 V 40 ms after a 100 us ramp of VIN from 0 V.
+STATE may be tied to VOUT. At power-up the regulator then starts in standby and passes into active mode by itself once PGOOD has risen. With STATE low or floating it powers up in standby. In both cases the output is within 60 mV of 1.8 V 40 ms after a 100 us ramp of VIN from 0 V.
+
+Power-up and start-up load
+--------------------------
+
+After VIN comes up, the power-on latch in tnr_mode holds the active regulator off, whatever STATE does, until PGOOD first rises. Only the standby pass device charges the output capacitor until then, at full gate drive. Once the latch is set, STATE alone selects the loop. With STATE tied to VOUT the active loop wakes as in a handover, by which time the standby loop has brought VOUT to its level. A VIN detector of the latch's own, designed to trip near 1.5 V, clears the latch. The latch holds through a dip of VIN to 1.9 V in active mode at 10 mA, so the active loop keeps running through a brown-out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Case, power-up bench unless named
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Supply current after the 100 us ramp, STATE tied to VOUT, 0.1 uA
+     - 1.20 mA
+     - 0.48 mA
+     - 2.18 mA
+   * - Output error at 40 ms, STATE tied to VOUT, 0.1 uA
+     - 11.9 mV
+     - 11.1 mV
+     - 11.9 mV
+   * - Current from a 100 uF store switched onto VIN through 10 ohm, after its first 5 us (hot_plug bench)
+     - 1.22 mA
+     - 0.48 mA
+     - 2.17 mA
+   * - Output error 200 us after VIN returns from 1.9 V, 10 mA in active mode (brownout bench)
+     - 0.004 mV
+     - 0.001 mV
+     - 0.011 mV
+
+The figures are from the CI run of commit RUNCI, schematic with the standby OTA and divider extracted, and the electrical characteristics give the rows with their limits.
+
+The node must draw under 50 uA until PGOOD rises, and should enable its load with PGOOD. Until then only the standby pass device feeds VOUT. It delivers the currents of the first row above with VOUT low, and near its level only what the headroom leaves. A larger load holds VOUT below the PGOOD threshold, and the regulator then stays in standby, whatever STATE does, until the load falls. The largest resistive start-up load with which PGOOD still rises within 40 ms of the ramp is given below. These loads were swept on the power-up bench by `signoff sim` on the sources of commit 82605ea at each corner's own supply and temperature, schematic with the standby OTA and divider extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 24 24 36
+
+   * - Corner
+     - Largest load with PGOOD high at 40 ms
+     - Next load run, PGOOD still low
+     - VOUT at 40 ms with the largest load and STATE low
+   * - ss_cold, 2.2 V, 0 C
+     - 10 kohm (0.18 mA at 1.8 V)
+     - 9.5 kohm (VOUT 1.714 V)
+     - 1.731 V
+   * - tt, 3.0 V, 27 C
+     - 2.5 kohm (0.72 mA)
+     - 2.0 kohm (VOUT 1.614 V)
+     - 1.770 V
+   * - ff_hot, 4.0 V, 70 C
+     - 1.2 kohm (1.5 mA)
+     - 1.0 kohm (VOUT 1.639 V)
+     - 1.787 V
+
+With STATE low such a load lies outside the standby range of 50 uA, so VOUT sits below its level until the load falls. With STATE high and a start-up load above 50 uA, VOUT may still lie short of its level when PGOOD rises at ss_cold, and the active loop then takes the rest at up to the limit current. Its supply current after the ramp rose to 4.3 mA with 25 kohm and to 16.5 mA with 18 kohm at ss_cold, against 0.48 mA with 36 kohm (50 uA). At tt the peak stayed at the standby pass device's current down to 4 kohm and rose to 20.9 mA with 3 kohm, and at ff_hot it stayed there down to 1.5 kohm, the heaviest load run there with STATE tied (power-up bench swept as above).
+
+Current limit
+-------------
+
+A sense PMOS of W = 1.5 um beside the pass device's 1500 um, with the same gate, source and length, carries a thousandth of the pass current. A cascode in tnr_limit holds its drain at VOUT, so that the ratio holds where the pass device runs in triode at 2.2 V. The excess of the sense current over a copy from tnr_bias charges a hold capacitor, which sets the limit loop's dominant pole, and a native follower from that node lifts OAS, so that the limit acts through the follower while the active OTA rests at its low rail. The limit is cut in standby. The standby pass device bounds its own short current at the currents of the power-up table above, and no short in standby was run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Case, limit bench unless named
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Output current with VOUT 100 mV below its 10 mA level, at the corner's supply
+     - 25.4 mA
+     - 22.3 mA
+     - 31.3 mA
+   * - Supply current into a 0.5 ohm short, mean over its last 100 us
+     - 26.0 mA
+     - 22.9 mA
+     - 31.9 mA
+   * - Highest VOUT above 1.8 V after the short is removed at 10 mA
+     - below 1.8 V
+     - below 1.8 V
+     - below 1.8 V
+   * - Phase margin of the limit loop in the short (loop_limit bench)
+     - 73.7 deg
+     - 82.3 deg
+     - 71.8 deg
+
+The floor of the limit is taken at 3.0 V on ss, where it is 21.5 mA at 0 C and 25.1 mA at 70 C, because at 2.2 V the pass device itself runs out of drive a little above 10 mA. At 2.2 V and 70 C the limit moves the 10 mA regulation and handover rows by under 0.02 mV. The figures are from the CI run of commit RUNCI, schematic with the standby OTA and divider extracted.
+
+PGOOD and READY
+---------------
+
+PGOOD is high while VOUT lies above its threshold, in either mode. A comparator in tnr_status compares the divider's tap, 19 units above FB in the fixed top leg, with VREF, so that the threshold is 320/339 of the trimmed level whatever the code. PGOOD rises after the comparator has stayed high for the timer's delay, and falls without delay. From VIN = 0 until then, PGOOD is pulled low from VIN-domain logic, and the comparator reads low until tnr_bias reports a running reference. READY is STATE and the released OAS preset of the active OTA, in the VOUT domain. It rises once tnr_bias reports the active tail current and the preset has released, and falls with STATE. A node may draw its full load from READY rising, and the 20 us wait after STATE rises remains the longest it must allow. Both outputs are push-pull from VOUT with no static current at either level.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Case, status and ready benches
+     - tt
+     - ss_cold
+     - ff_hot
+   * - PGOOD rising threshold, percent of the output level at code 16
+     - 94.40
+     - 94.38
+     - 94.39
+   * - PGOOD hysteresis at VOUT
+     - 34.5 mV
+     - 31.1 mV
+     - 39.5 mV
+   * - PGOOD delay after the comparator rises
+     - 2.55 ms
+     - 3.57 ms
+     - 1.81 ms
+   * - READY delay after STATE rises
+     - 10.4 us
+     - 12.7 us
+     - 8.4 us
+   * - READY delay at 70 C and 2.2 V
+     - 10.8 us
+     - 12.0 us
+     - 9.5 us
+   * - READY fall after STATE falls
+     - 0.012 us
+     - 0.014 us
+     - 0.013 us
+   * - Handover drop with 10 mA stepped on as READY rises
+     - 22.5 mV
+     - 24.4 mV
+     - 24.0 mV
+
+The figures are from the CI run of commit RUNCI, schematic with the standby OTA and divider extracted.
 
 Trim procedure
 --------------
@@ -233,7 +395,7 @@ After every code change the tester waits before it reads, because the output onl
 Layout
 ------
 
-The standby OTA and the divider are drawn by short Magic scripts (layout/), and every row of the electrical characteristics simulates their extracted netlists with wire capacitance. The other six cells are simulated from their schematics.
+The standby OTA and the divider are drawn by short Magic scripts (layout/), and every row of the electrical characteristics simulates their extracted netlists with wire capacitance. The other eight cells are simulated from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -267,13 +429,15 @@ Not verified
 
 The following were not run or not checked, and no figure above covers them.
 
-- Layout of the six cells other than the standby OTA and the divider, and of the macro's top level. Their schematics carry estimated wire loads only.
+- Layout of the eight cells other than the standby OTA and the divider, among them tnr_limit and tnr_status, and of the macro's top level. Their schematics carry estimated wire loads only, and signoff/pending lists them.
 - The process corners sf and fs, and mixed resistor and capacitor corners. The three corners tie the resistor and capacitor corners to the process corner.
 - Mismatch at the slow and fast corners for the rows that sample it at typical only (handover_trimmed and the trimmed wake rows). The trim and active-level rows sample 30 at every corner.
 - Noise in transient. ngspice devices are silent in transient, so the output noise above is an estimate from .noise at the operating point.
 - The model's dynamics. The model is written and compared for DC only, and the settling wait is checked on the transistors.
 - The reference VREF itself, which the benches supply from an ideal source through 10 kohm, and a supply-compensated reference, which is left for later.
 - ESD, latch-up, ageing and the package.
-- The power-on latch, the current limit and the PGOOD and READY outputs. They are not yet part of the macro, so it has no current limit in active mode and no status pins, and signoff/pending lists them.
+- The clearing threshold of the latch's VIN detector alone. The brown-out bench shows that the latch holds at 1.9 V, and the power-up and hot-plug benches that it starts cleared.
+- A short of VOUT in standby, and a short at power-up before PGOOD rises.
+- PGOOD and READY into loads other than the 1 pF of a CMOS input.
 
 The design has no clocked logic. Mode control is 5 V transistor logic inside tnr_mode and is simulated in every bench, so no Icarus reset test or OpenROAD flow applies.

@@ -36,13 +36,13 @@ The standby OTA and the divider are drawn in Magic and simulated from their extr
 | PGOOD | logic output | 0 V or VOUT | high while VOUT is above 94.4 percent of its trimmed level, low from power-up until then |
 | READY | logic output | 0 V or VOUT | high once the active regulator holds the output after STATE rises, low in standby |
 
-The node must keep its load under 50 uA before it lowers STATE, and wait 20 us after raising STATE before it draws more. The regulator only sources current. STATE may be tied to VOUT, in which case the regulator passes from standby into active mode by itself during power-up. STATE reads high above 1.39 V and low below 0.92 V at every corner (mode bench in the CI run below, schematic with the standby OTA and divider extracted), and its pull-down draws at most 34 nA from the driver.
+The node must keep its load under 50 uA until PGOOD first rises and before it lowers STATE, and wait for READY, or 20 us, after raising STATE before it draws more. The regulator only sources current. STATE may be tied to VOUT, in which case the regulator passes from standby into active mode by itself once PGOOD has risen. STATE reads high above 1.39 V and low below 0.92 V at every corner (mode bench in the CI run below, schematic with the standby OTA and divider extracted), and its pull-down draws at most 34 nA from the driver.
 
 ## Results
 
 The tables below are the specification tables that CI printed for the three configurations in signoff/, in a run of `.ci/run` on commit e71479f in a fresh clone with an empty HOME, which took 1068 s on 8 cores. All three runs ended SIGNOFF PASS, and the four planted faults were caught. A `signoff run --release` of the earlier commit a458cb3, whose model decks lacked only their source impedances, also ended SIGNOFF PASS on all three configurations with equal tables. A later run of `.ci/run` on commit edf7071, which adds the bias cell's RUN port, the active OTA's PRESET port and the pending list, also ended SIGNOFF PASS on all three configurations, in 1720 s on 8 cores that other simulations shared. The power-on latch, the current limit and the PGOOD and READY outputs are not yet part of the macro, and signoff/pending lists them. The datasheet, doc/datasheet.rst, gives the electrical characteristics of the run of e71479f with the least, typical and greatest figure of each, the typical curves and the trim procedure.
 
-Every row of the regulator configuration simulates the standby OTA and the divider from their extracted layouts (capacitance only) and the other six cells from their schematics. signoff marks such a row "met on the schematic", because some of its cells are schematics. The divider's step-error row involves the divider alone and is marked "met", since it comes from the extracted layout only. The model rows compare the Verilog-A model, whose parameters come from block runs of the extracted OTA and divider at the same corner, with the transistors.
+Every row of the regulator configuration simulates the standby OTA and the divider from their extracted layouts (capacitance only) and the other eight cells from their schematics. signoff marks such a row "met on the schematic", because some of its cells are schematics. The divider's step-error row involves the divider alone and is marked "met", since it comes from the extracted layout only. The model rows compare the Verilog-A model, whose parameters come from block runs of the extracted OTA and divider at the same corner, with the transistors.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
