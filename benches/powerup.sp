@@ -29,13 +29,13 @@ xdut vin 0 vout vref state trim0 trim1 trim2 trim3 trim4 pgood ready tnr_regulat
 
 .csparam connection = {state_connection}
 .csparam load_ohms = {load_resistance}
-.save v(vin) v(vout) v(state) v(pgood) v(xdut.act) v(xdut.xbias.vr) i(vsupply)
+.save v(vin) v(vout) v(state) v(pgood) v(ready) v(xdut.act) v(xdut.xbias.vr) i(vsupply)
 
 .control
 tran 100n 40m 0 2u
 set wr_singlescale
 set wr_vecnames
-wrdata powerup.txt v(vin) v(vout)
+wrdata powerup.txt v(vin) v(vout) v(pgood) v(ready)
 let reference = 1000*v(xdut.xbias.vr)
 meas tran reference_mv avg reference from=30m to=40m
 meas tran vout_v find v(vout) at=40m

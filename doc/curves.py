@@ -335,26 +335,35 @@ def handover(runs, out):
 
 
 def powerup(runs, out):
-    drawing, axes = figure()
+    drawing, (supply, status) = figure(2, 1, sharex=True, gridspec_kw={"height_ratios": [3, 2]})
     figures = {}
     for connection, text, colour in (("0", "STATE low", "#1f77b4"), ("1", "STATE tied to VOUT", "#d62728")):
         where = f"tt state_connection={connection}"
         error = runs.value("powerup", where)
         peak = runs.value("powerup_peak_supply", where)
-        data = runs.table("powerup", "powerup", where, "powerup.txt", ["time", "v(vin)", "v(vout)"], 100)
+        columns = ["time", "v(vin)", "v(vout)", "v(pgood)", "v(ready)"]
+        data = runs.table("powerup", "powerup", where, "powerup.txt", columns, 100)
         expect_span(f"powerup {where}", data["time"], 0, 40e-3)
-        axes.plot(data["time"] * 1e3, data["v(vout)"], color=colour,
-                  label=f"VOUT, {text}: {error:.1f} mV from 1.8 V at 40 ms, supply peak {peak:.1f} mA")
+        milliseconds = data["time"] * 1e3
+        supply.plot(milliseconds, data["v(vout)"], color=colour,
+                    label=f"VOUT, {text}: {error:.1f} mV from 1.8 V at 40 ms, peak after ramp {peak:.2f} mA")
         if connection == "0":
-            axes.plot(data["time"] * 1e3, data["v(vin)"], color="0.4", linestyle="--", label="VIN")
+            supply.plot(milliseconds, data["v(vin)"], color="0.4", linestyle="--", label="VIN")
+            status.plot(milliseconds, data["v(pgood)"], color=colour, label=f"PGOOD, {text}")
+        else:
+            status.plot(milliseconds, data["v(pgood)"], color=colour, linestyle="--", label=f"PGOOD, {text}")
+            status.plot(milliseconds, data["v(ready)"], color="#2ca02c", label=f"READY, {text}")
         figures[f"error_mv {text}"] = error
-        figures[f"peak_supply_ma {text}"] = peak
-    axes.set_xlim(0, 15)
-    axes.set_xlabel("Time (ms)")
-    axes.set_ylabel("Voltage (V)")
-    axes.set_title("Power-up, VIN from 0 V to 3.0 V in 100 us, 0.1 uA", fontsize=9)
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7, loc="lower right")
+        figures[f"peak_after_ramp_ma {text}"] = peak
+    supply.set_xlim(0, 15)
+    supply.set_ylabel("Voltage (V)")
+    supply.set_title("Power-up, VIN from 0 V to 3.0 V in 100 us, 0.1 uA", fontsize=9)
+    supply.legend(fontsize=6.5, loc="lower right")
+    status.set_xlabel("Time (ms)")
+    status.set_ylabel("Voltage (V)")
+    status.legend(fontsize=6.5, loc="center right")
+    for axes in (supply, status):
+        axes.grid(True, alpha=0.3)
     finish(drawing, out / "curve_powerup.png", caption("tt, code 16"))
     return figures
 
