@@ -22,6 +22,13 @@ xdut vin 0 vout vref state trim0 trim1 trim2 trim3 trim4 pgood ready tnr_regulat
 * KLU breaks .noise
 .options sparse
 
+* latch set, as after a power-up
+* At 10 mA in active mode the operating point also rests with the latch cleared
+* and VOUT pulled below ground, and op finds that one, ignoring a nodeset. The
+* status cell drives SET to VIN once VOUT is up, so 1 ohm to VIN picks the
+* state it would reach without moving it.
+rset vin xdut.set {active ? 1 : 1e15}
+
 .csparam mode = {active}
 
 * ngspice devices are silent in transient, so these figures are estimates
