@@ -28,6 +28,12 @@ iload vout 0 {active ? 10m : 0.1u}
 xdut vin 0 vout vref state trim0 trim1 trim2 trim3 trim4 pgood ready tnr_regulator
 .include $ROOT/spice/tnr_regulator.spice
 
+* latch set, as after a power-up
+* At 10 mA in active mode the circuit has a second operating point with the latch
+* cleared and VOUT pulled low, so the transient starts with the latch held set,
+* released at time 0.
+.ic v(xdut.xmode.qb)=0
+
 .csparam mode = {active}
 .csparam hold = {hold}
 .save v(vout) v(vin) v(supply) v(xdut.act) v(xdut.xbias.vr) i(vsense)
