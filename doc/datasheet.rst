@@ -175,12 +175,12 @@ The figures below are those of the CI run of commit e71479f (`.ci/run` in a fres
 Output noise
 ------------
 
-The output noise is an estimate from .noise at the operating point, because ngspice devices are silent in transient. Integrated from 10 Hz to 100 kHz at tt and code 16, it is 10.7 uV rms in standby at 0.1 uA and 64.9 uV rms in active mode at 10 mA (curve_noise bench of `make curves` on the sources of commit 0c92b32, schematic with the standby OTA and divider extracted). The standby figure is 90 percent the standby OTA's flicker noise, and the active figure 72 percent the divider's thermal noise, which the high-impedance divider sized for standby current sets. Both include the bench's 10 kohm in front of VREF (0.24 uV and 4.8 uV rms) and leave out the noise of the reference itself.
+The output noise is an estimate from .noise at the operating point, because ngspice devices are silent in transient. Integrated from 10 Hz to 100 kHz at tt and code 16, it is 10.7 uV rms in standby at 0.1 uA and 65.0 uV rms in active mode at 10 mA (curve_noise bench of `make curves` on the sources of commit 1aca518, schematic with the standby OTA and divider extracted). The standby figure is 90 percent the standby OTA's flicker noise, and the active figure 72 percent the divider's thermal noise, which the high-impedance divider sized for standby current sets. Both include the bench's 10 kohm in front of VREF (0.24 uV and 4.8 uV rms) and leave out the noise of the reference itself.
 
 Typical curves
 --------------
 
-The curves below other than the current limit were drawn by doc/curves.py from the printed output of `make curves` (benches/curves.toml) on the sources of commit 0c92b32, at code 16 on the schematic with the standby OTA and divider extracted. The yield histogram was drawn by the same script from the model bench's log of the CI run named above.
+The curves below were drawn by doc/curves.py from the printed output of `make curves` (benches/curves.toml) on the sources of commit 1aca518, at code 16 on the schematic with the standby OTA and divider extracted. The yield histogram was drawn by the same script from the model bench's log of the CI run named above.
 
 .. image:: curve_load_regulation.png
    :alt: standby and active load regulation
@@ -190,12 +190,12 @@ Load regulation at the three corners. The standby output moves 0.28 mV to 0.47 m
 .. image:: curve_line_regulation.png
    :alt: line regulation
 
-Line regulation at tt, in standby at 0.1 uA and in active mode at 10 mA.
+Line regulation at tt, in standby at 0.1 uA and in active mode at 10 mA. The standby output moves -0.39 mV per volt of supply from 2.2 V to 4.0 V, and the active output 3.28 mV per volt.
 
 .. image:: curve_limit.png
    :alt: output voltage against load through the current limit
 
-Output voltage through the current limit at the three corners, in active mode at code 16 as the load ramps from 10 mA to 60 mA in 5 ms (limit bench of `make curves` on the sources of commit ba2f6ef, schematic with the standby OTA and divider extracted). The output current is the regulator's own, the load less what the output capacitor gives as VOUT falls, and the dot marks the limit, where VOUT has fallen 100 mV below its level at 10 mA. At ss_cold the limit loop lets the current pass the limit for a moment as VOUT starts to fall, before it settles at about 21.5 mA.
+Output voltage through the current limit at the three corners, in active mode at code 16 as the load ramps from 10 mA to 60 mA in 5 ms. The output current is the regulator's own, the load less what the output capacitor gives as VOUT falls, and the dot marks the limit, where VOUT has fallen 100 mV below its level at 10 mA. At ss_cold the limit loop lets the current pass the limit for a moment as VOUT starts to fall, before it settles at about 21.5 mA.
 
 .. image:: curve_handover.png
    :alt: handover and return to standby
@@ -205,7 +205,7 @@ The handover at tt (STATE rises, the load steps from 0.1 uA to 10 mA 20 us later
 .. image:: curve_powerup.png
    :alt: power-up with STATE low and tied to VOUT
 
-Power-up from a 100 us ramp of VIN at tt, with STATE low and with STATE tied to VOUT. With STATE tied, the regulator passes into active mode at about 1.37 V, and the wide pass device then charges the output capacitor with a supply peak of 76.7 mA. No row limits that peak.
+Power-up from a 100 us ramp of VIN at tt, with STATE low and with STATE tied to VOUT. The power-on latch keeps the active regulator off until PGOOD first rises, so with STATE tied to VOUT the standby loop charges the output capacitor just as it does with STATE low, and the supply peak after the ramp is 1.20 mA in both. PGOOD rises about 2.5 ms after VOUT has passed its threshold, which sets the latch, and READY follows at once with STATE tied. The active output then settles 11.9 mV below 1.8 V at no load.
 
 .. image:: curve_loop_gain.png
    :alt: loop gain and phase of both loops
