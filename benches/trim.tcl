@@ -135,6 +135,18 @@ proc bench::deck {header netlist vref {state_step 0} {extra {}}} {
         "resr esr 0 0.1" \
         "iload vout 0 5u" \
         "" \
+        "* latch set at the active points, as after a power-up" \
+        "* In active mode op otherwise rests on the state with the latch cleared and" \
+        "* fails over to a transient op. The status cell drives SET to VIN once VOUT" \
+        "* is up, so 1 ohm to VIN picks the state it would reach without moving it." \
+        "rset vin xdut.set 1e15" \
+        "" \
+        "* Some active points still ran gmin and source stepping out and stopped at a" \
+        "* transient op with VOUT short of regulation and OAS near ground. Starting" \
+        "* from the regulating state of the 3.0 V active points finds it, and the" \
+        "* standby points, where STATE low leaves one solution, reach theirs from there." \
+        ".nodeset v(vout)=1.8 v(xdut.pga)=2.1 v(xdut.oas)=2.5 v(xdut.act)=3.0 v(xdut.actb)=0" \
+        "" \
         "xdut vin 0 vout vref state trim0 trim1 trim2 trim3 trim4 pgood ready tnr_regulator"] \
         $extra [list ".end"]] \n]\n
 }
@@ -156,6 +168,7 @@ proc bench::measure {point} {
         "alter vsupply dc = $vin" \
         "alter iload dc = $load" \
         "alter vstate dc = [expr {$active ? $high : 0.0}]" \
+        "alter rset = [expr {$active ? 1 : 1e15}]" \
         "option temp=$temp"]
     foreach level [trim::levels $code] bit {0 1 2 3 4} {
         lappend commands "alter vtrim$bit dc = $level"

@@ -257,3 +257,13 @@ Limit read with the capacitor's share
 -------------------------------------
 
 The first limit bench read the limit as the load setting at the point where VOUT has fallen 100 mV. By then VOUT falls at about 1 V per ms, and the 4.7 uF output capacitor gives 1 mA to 3 mA of the load, so the reading overstated the regulator's own output current by that much. The bench now adds the capacitor's current, measured in its ground return, to the load at that point. The ceiling at ff_hot fell from 34.2 mA to 31.3 mA and the floor at 3.0 V and 0 C on ss from 24.6 mA to 21.5 mA, both still inside their rows (limit, signoff sim at each corner, schematic with the standby OTA and divider extracted).
+
+Trim bench active points with the latch
+---------------------------------------
+
+The CI run of commit 023bf85 measured no value for 21 of the 90 trim runs. At the active point (3.0 V, 27 C, 0.1 uA) the operating point ran gmin and source stepping out and ended in a transient operating point, which the bench refuses, with VOUT at 1.26 V to 1.44 V and OAS near ground. Holding the latch set with 1 ohm from VIN to SET at the active points, as the noise bench does, left two of 30 runs at ss_cold failing, and a nodeset on VOUT alone or with the pass gate still left one. The trim deck now starts every point from the regulating state of the active points (VOUT, the pass gate, OAS, ACT and ACTB), and all 90 runs converge. The standby points have one solution with STATE low, and their figures did not move (trimmed error 3.0869 mV at tt sample 22 before and after, trim bench by signoff sim at each corner, schematic with the standby OTA and divider extracted).
+
+CI time with the new cells
+--------------------------
+
+The same CI run took 2010 s, over its 30 minutes, because the latch, the limit and the status cell slowed every bench and added the hot-plug, limit, status and brown-out benches. This ngspice solves with Sparse 1.3 unless told otherwise. With KLU the power-up bench at tt with STATE tied took 56 s instead of 120 s, with every figure equal to the printed digits (run by hand on the deck that signoff wrote), so the regulator's configuration now asks for KLU. The noise deck of the curves keeps Sparse, because KLU breaks the noise analysis.
