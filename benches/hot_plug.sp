@@ -21,6 +21,9 @@ vsense sense 0 0
 * 0.1 uA, fading below 0.1 V so it cannot pull VOUT under ground
 bload vout 0 i = 0.1u * min(max(v(vout)/0.1, 0), 1)
 
+* KLU, twice as fast here as this ngspice's default Sparse to the same figures
+.options klu
+
 xdut vin 0 vout vref state trim0 trim1 trim2 trim3 trim4 pgood ready tnr_regulator
 .include $ROOT/spice/tnr_regulator.spice
 

@@ -24,6 +24,9 @@ bload vout 0 i = 0.1u * (time > 100u ? 1 : 0) * min(max(v(vout)/0.1, 0), 1)
 * a resistive load from the start, open unless a row sets it
 rload vout 0 {load_resistance}
 
+* KLU, twice as fast here as this ngspice's default Sparse to the same figures
+.options klu
+
 xdut vin 0 vout vref state trim0 trim1 trim2 trim3 trim4 pgood ready tnr_regulator
 .include $ROOT/spice/tnr_regulator.spice
 

@@ -113,6 +113,8 @@ proc bench::deck {header netlist vref {state_step 0} {extra {}}} {
         "" \
         "* the default 100 iterations leave a few active points at a transient op" \
         ".option itl1=1000" \
+        "* KLU, twice as fast here as this ngspice's default Sparse to the same figures" \
+        ".option klu" \
         "" \
         "vsupply supply 0 3.0" \
         "rsupply supply vin 0.2" \
