@@ -40,50 +40,73 @@ The node must keep its load under 50 uA until PGOOD first rises and before it lo
 
 ## Results
 
-The tables below are the specification tables that CI printed for the three configurations in signoff/, in a run of `.ci/run` on commit e71479f in a fresh clone with an empty HOME, which took 1068 s on 8 cores. All three runs ended SIGNOFF PASS, and the four planted faults were caught. A `signoff run --release` of the earlier commit a458cb3, whose model decks lacked only their source impedances, also ended SIGNOFF PASS on all three configurations with equal tables. A later run of `.ci/run` on commit edf7071, which adds the bias cell's RUN port, the active OTA's PRESET port and the pending list, also ended SIGNOFF PASS on all three configurations, in 1720 s on 8 cores that other simulations shared. The power-on latch, the current limit and the PGOOD and READY outputs are not yet part of the macro, and signoff/pending lists them. The datasheet, doc/datasheet.rst, gives the electrical characteristics of the run of e71479f with the least, typical and greatest figure of each, the typical curves and the trim procedure.
+The tables below are the specification tables that CI printed for the three configurations in signoff/, in a run of `.ci/run` on commit b60c44b in a fresh clone with an empty HOME, which took 1289 s on 8 cores. All three runs ended SIGNOFF PASS, and the five planted faults were caught. The regulator's rows include the project's own rows of the power-on latch, the current limit and the PGOOD and READY outputs, all met at every corner. signoff/pending lists only the cells that are not drawn yet. The datasheet, doc/datasheet.rst, gives the electrical characteristics of this run with the least, typical and greatest figure of each, the typical curves and the trim procedure.
 
 Every row of the regulator configuration simulates the standby OTA and the divider from their extracted layouts (capacitance only) and the other eight cells from their schematics. signoff marks such a row "met on the schematic", because some of its cells are schematics. The divider's step-error row involves the divider alone and is marked "met", since it comes from the extracted layout only. The model rows compare the Verilog-A model, whose parameters come from block runs of the extracted OTA and divider at the same corner, with the transistors.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Untrimmed standby output error, 3 sigma of mismatch, 27 C, 3.0 V | at least -40, at most 40 | 8.2416 | mV | tt, 3sigma of 30 samples | -5.1946 | 8.2416 | met on the schematic |
-| Trimmed standby output error over 2.2 to 4.0 V, 0 to 70 C, 0.1 to 50 uA, each sample trimmed on itself | at most 10 | 3.5355 | mV | ss_cold sample 9 | 0.9239 | 3.5355 | met on the schematic |
-| Standby quiescent current, no load, divider included, 4.0 V, 27 C | at most 0.8 | 0.61792 | uA | tt vdd=4.0 | 0.61792 | 0.61792 | met on the schematic |
-| Active quiescent current, no load, 3.0 V, 27 C | at most 30 | 20.523 | uA | tt | 20.523 | 20.523 | met on the schematic |
-| Fall below the pre-step output when the load steps 0.1 uA to 10 mA in 1 us, 20 us after STATE rises | at most 50 | 24.324 | mV | ss_cold | 22.352 | 24.324 | met on the schematic |
-| Active loop phase margin at 10 uA and 10 mA | at least 50 | 90.125 | deg | ff_hot iload=10u | 90.125 | 97.826 | met on the schematic |
-| Off-state leakage of the active pass device into the output, 70 C, 4.0 V | at most 10 | 0.0074394 | nA | ff_hot | 0.0074394 | 0.0074394 | met on the schematic |
-| Standby PSRR at 1 kHz | at least 40 | 64.069 | dB | tt | 64.069 | 64.069 | met on the schematic (stretch) |
+| Untrimmed standby output error, 3 sigma of mismatch, 27 C, 3.0 V | at least -40, at most 40 | 7.9983 | mV | tt, 3sigma of 30 samples | -4.0407 | 7.9983 | met on the schematic |
+| Trimmed standby output error over 2.2 to 4.0 V, 0 to 70 C, 0.1 to 50 uA, each sample trimmed on itself | at most 10 | 3.1583 | mV | ss_cold sample 22 | 0.9762 | 3.1583 | met on the schematic |
+| Standby quiescent current, no load, divider included, 4.0 V, 27 C | at most 0.8 | 0.62769 | uA | tt vdd=4.0 | 0.62769 | 0.62769 | met on the schematic |
+| Active quiescent current, no load, 3.0 V, 27 C | at most 30 | 20.919 | uA | tt | 20.919 | 20.919 | met on the schematic |
+| Fall below the pre-step output when the load steps 0.1 uA to 10 mA in 1 us, 20 us after STATE rises | at most 50 | 24.331 | mV | ss_cold | 22.364 | 24.331 | met on the schematic |
+| Active loop phase margin at 10 uA and 10 mA | at least 50 | 90.122 | deg | ff_hot iload=10u | 90.122 | 96.76 | met on the schematic |
+| Off-state leakage of the active pass device into the output, 70 C, 4.0 V | at most 10 | 0.009665 | nA | ff_hot | 0.009665 | 0.009665 | met on the schematic |
+| Standby PSRR at 1 kHz | at least 40 | 63.656 | dB | tt | 63.656 | 63.656 | met on the schematic (stretch) |
 | Whole circuit, power-up and a full standby, active, standby cycle: worst untrimmed output error in regulation | at most 60 | 20.594 | mV | tt | 20.594 | 20.594 | met on the schematic |
-| Whole circuit in both modes at light and full load: worst untrimmed output error | at most 60 | 22.129 | mV | ss_cold | 20.508 | 22.129 | met on the schematic |
-| Standby loop phase margin at 0.1 uA and 50 uA | at least 45 | 53.025 | deg | ff_hot iload=50u | 53.025 | 89.39 | met on the schematic |
-| Current reference settled within 10 percent, after the supply ramp ends, for a fast and a slow ramp | at most 200 | 36.883 | us | ss_cold ramp=10u | 0 | 36.883 | met on the schematic |
-| Verilog-A model against the transistors: trimmed standby output | at most 3 | 0.7054 | mV | ss_cold | 0.6035 | 0.7054 | met on the schematic |
-| Whole circuit in both modes at 70 C and 2.2 V, where the pass devices are weakest: worst untrimmed output error | at most 60 | 30.024 | mV | ss_cold temp=70 vdd=2.2 | 28.66 | 30.024 | met on the schematic |
-| Handover drop at 70 C and 2.2 V | at most 50 | 32.925 | mV | ss_cold temp=70 vdd=2.2 | 31.447 | 32.925 | met on the schematic |
-| Handover drop after a long unloaded active period, standby for 50 ms, then STATE high and 10 mA 20 us later | at most 50 | 24.381 | mV | ss_cold | 22.392 | 24.381 | met on the schematic |
+| Whole circuit in both modes at light and full load: worst untrimmed output error | at most 60 | 22.13 | mV | ss_cold | 20.508 | 22.13 | met on the schematic |
+| Standby loop phase margin at 0.1 uA and 50 uA | at least 45 | 53.018 | deg | ff_hot iload=50u | 53.018 | 89.39 | met on the schematic |
+| Current reference settled within 10 percent, after the supply ramp ends, for a fast and a slow ramp | at most 200 | 36.983 | us | ss_cold ramp=10u | 0 | 36.983 | met on the schematic |
+| Verilog-A model against the transistors: trimmed standby output | at most 3 | 0.7054 | mV | ss_cold | 0.6034 | 0.7054 | met on the schematic |
+| Whole circuit in both modes at 70 C and 2.2 V, where the pass devices are weakest: worst untrimmed output error | at most 60 | 30.025 | mV | ss_cold temp=70 vdd=2.2 | 28.661 | 30.025 | met on the schematic |
+| Handover drop at 70 C and 2.2 V | at most 50 | 32.929 | mV | ss_cold temp=70 vdd=2.2 | 31.45 | 32.929 | met on the schematic |
+| Handover drop after a long unloaded active period, standby for 50 ms, then STATE high and 10 mA 20 us later | at most 50 | 24.39 | mV | ss_cold | 22.406 | 24.39 | met on the schematic |
 | Largest trim step of the divider away from 3.75 mV over all 32 codes, which bounds the switch-resistance residual of the trimmed budget | at most 0.5 | 0.055015 | mV | ff_hot | 0.052758 | 0.055015 | met |
-| Handover drop of 30 mismatch samples, each trimmed on itself first, so that the level difference of the two loops is in it | at most 50 | 29.034 | mV | tt sample 28 | 12.907 | 29.034 | met on the schematic |
+| Handover drop of 30 mismatch samples, each trimmed on itself first, so that the level difference of the two loops is in it | at most 50 | 30.8 | mV | tt sample 21 | 16.858 | 30.8 | met on the schematic |
 | Current reference settled within 10 percent, after a 10 s supply ramp from 0 V ends, inside the 10 ms a harvester node waits before it loads the output | at most 10 | 0 | ms | tt | 0 | 0 | met on the schematic |
 | Current reference settled within 10 percent after the supply dips to 0.5 V and recovers over 1 s, inside the 10 ms a harvester node waits before it loads the output | at most 10 | 0 | ms | tt | 0 | 0 | met on the schematic |
 | Longest time after either STATE edge that the reference current stays more than 10 percent from its settled value, code 16 at 0.1 uA | at most 20 | 0 | us | tt | 0 | 0 | met on the schematic |
-| Time after STATE falls until the standby OTA tail current stays within 10 percent of its settled value | at most 20 | 5.4347 | us | ss_cold | 2.243 | 5.4347 | met on the schematic |
-| Time after STATE rises until the active OTA tail and the follower sink stay within 10 percent of their currents, before the load may step at 20 us | at most 20 | 9.7146 | us | ss_cold | 6.9794 | 9.7146 | met on the schematic |
-| Active level at 0.1 uA less the trimmed standby level at 3.0 V and 27 C, for every sample: below it and within 25 mV | at least -25, at most 0 | -3.9813 | mV | ss_cold sample 3 | -20.318 | -3.9813 | met on the schematic |
+| Time after STATE falls until the standby OTA tail current stays within 10 percent of its settled value | at most 20 | 5.4547 | us | ss_cold | 2.2377 | 5.4547 | met on the schematic |
+| Time after STATE rises until the active OTA tail and the follower sink stay within 10 percent of their currents, before the load may step at 20 us | at most 20 | 11.718 | us | ss_cold | 8.3421 | 11.718 | met on the schematic |
+| Active level at 0.1 uA less the trimmed standby level at 3.0 V and 27 C, for every sample: below it and within 25 mV | at least -25, at most 0 | -21.58 | mV | tt sample 21 | -21.58 | -7.7641 | met on the schematic |
 | Gain of the standby OTA as the model takes it from its block run, between the pass-gate levels of 0.1 uA and 60 uA at 3.0 V, which load regulation needs | at least 50 | 57.715 | dB | ss_cold | 57.715 | 57.903 | met on the schematic |
 | Share of 1,000 Verilog-A model samples, offsets and ratio errors drawn with a fixed seed from the block mismatch runs, each trimmed and verified like the transistors, whose trimmed error stays within 10 mV | at least 99.73 | 100 | % | tt | 100 | 100 | met on the schematic |
 | Largest code change, 0 to 31 and 31 to 0 at the 5 uA trim load, settles within half a step inside the wait that the trim procedure computes | at most 1.875 | 0.0005 | mV | tt | 0.0001 | 0.0005 | met on the schematic |
 | Rise of VOUT within 20 us of STATE rising at 0.1 uA, code 16 | at most 3 | 0.001 | mV | ss_cold | 0 | 0.001 | met on the schematic |
-| VOUT 2 ms after STATE falls, after 20 us of active mode at 0.1 uA, distance from 1.8 V, code 16 | at most 10 | 3.653 | mV | ff_hot | 2.236 | 3.653 | met on the schematic |
-| VOUT 2 ms after STATE falls, after 30 ms of active mode at 0.1 uA, distance from 1.8 V, code 16 | at most 10 | 2.778 | mV | ff_hot | 1.664 | 2.778 | met on the schematic |
-| Rise of VOUT within 20 us of STATE rising at 0.1 uA, 30 mismatch samples each trimmed on itself first | at most 3 | 0.021 | mV | tt sample 3 | 0 | 0.021 | met on the schematic |
-| VOUT 2 ms after STATE falls, after 20 us of active mode at 0.1 uA, distance from 1.8 V, 30 trimmed samples | at most 10 | 3.618 | mV | tt sample 9 | 0.087 | 3.618 | met on the schematic |
-| VOUT 2 ms after STATE falls, after 30 ms of active mode at 0.1 uA, distance from 1.8 V, 30 trimmed samples | at most 10 | 2.215 | mV | tt sample 9 | 0.046 | 2.215 | met on the schematic |
-| Output error 40 ms after VIN starts its 100 us ramp from 0 V, with STATE tied to VOUT through 1 kohm, so that the regulator passes from standby into active mode on its own | at most 60 | 11.858 | mV | ff_hot state_connection=1 | 11.028 | 11.858 | met on the schematic |
+| VOUT 2 ms after STATE falls, after 20 us of active mode at 0.1 uA, distance from 1.8 V, code 16 | at most 10 | 3.652 | mV | ff_hot | 2.239 | 3.652 | met on the schematic |
+| VOUT 2 ms after STATE falls, after 30 ms of active mode at 0.1 uA, distance from 1.8 V, code 16 | at most 10 | 2.8 | mV | ff_hot | 1.666 | 2.8 | met on the schematic |
+| Rise of VOUT within 20 us of STATE rising at 0.1 uA, 30 mismatch samples each trimmed on itself first | at most 3 | 0.001 | mV | tt sample 2 | 0 | 0.001 | met on the schematic |
+| VOUT 2 ms after STATE falls, after 20 us of active mode at 0.1 uA, distance from 1.8 V, 30 trimmed samples | at most 10 | 3.372 | mV | tt sample 22 | 0.077 | 3.372 | met on the schematic |
+| VOUT 2 ms after STATE falls, after 30 ms of active mode at 0.1 uA, distance from 1.8 V, 30 trimmed samples | at most 10 | 2.23 | mV | tt sample 22 | 0.025 | 2.23 | met on the schematic |
+| Output error 40 ms after VIN starts its 100 us ramp from 0 V, with STATE tied to VOUT through 1 kohm, so that the regulator passes from standby into active mode on its own | at most 60 | 11.914 | mV | ff_hot state_connection=1 | 11.052 | 11.914 | met on the schematic |
 | Output error 40 ms after VIN starts its 100 us ramp from 0 V, with nothing on STATE, so that the pull-down holds standby | at most 60 | 2.016 | mV | ss_cold state_connection=2 | 1.632 | 2.016 | met on the schematic |
 | Output error 40 ms after VIN starts its 100 us ramp from 0 V, with STATE driven low through 1 kohm | at most 60 | 2.016 | mV | ss_cold state_connection=0 | 1.632 | 2.016 | met on the schematic |
-| Hysteresis of the STATE input, from thresholds taken on a slow sweep of STATE through 1 kohm at the corner's supply | at least 200 | 351.86 | mV | ss_cold | 351.86 | 464.49 | met on the schematic |
+| Hysteresis of the STATE input, from thresholds taken on a slow sweep of STATE through 1 kohm at the corner's supply | at least 200 | 351.85 | mV | ss_cold | 351.85 | 464.44 | met on the schematic |
 | Current of the STATE pull-down with STATE held at 1.8 V | at most 50 | 34.42 | nA | ff_hot | 13.629 | 34.42 | met on the schematic |
+| Peak supply current after the 100 us VIN ramp from 0 V, with STATE tied to VOUT through 1 kohm, so that the power-on latch keeps the active loop out of the charge | at most 5 | 2.1773 | mA | ff_hot state_connection=1 | 0.48316 | 2.1773 | met on the schematic |
+| Current from a 100 uF store charged to the corner's supply and switched onto VIN through 10 ohm in 1 us, after its first 5 us, with STATE low and tied to VOUT | at most 5 | 2.1688 | mA | ff_hot state_connection=0 | 0.4796 | 2.1688 | met on the schematic |
+| Output error 40 ms after the charged store is switched onto VIN, with STATE low and tied to VOUT | at most 60 | 12.203 | mV | ff_hot state_connection=1 | 1.652 | 12.203 | met on the schematic |
+| VOUT 200 us after VIN returns from a 100 us dip to 1.9 V in active mode at 10 mA, distance from its level before the dip | at most 10 | 0.011 | mV | ff_hot | 0.001 | 0.011 | met on the schematic |
+| Output current at which VOUT has fallen 100 mV below its 10 mA level on a slow load ramp, at 3.0 V on ss at 0 C and 70 C, where the pass device still has the drive | at least 15 | 21.525 | mA | ss_cold temp=0 vdd=3.0 | 21.525 | 25.056 | met on the schematic |
+| Output current at which VOUT has fallen 100 mV below its 10 mA level on a slow load ramp, at the fast, hot corner | at most 45 | 31.256 | mA | ff_hot | 31.256 | 31.256 | met on the schematic |
+| Supply current into a 0.5 ohm short of VOUT in active mode, mean over the last 100 us of a 200 us short | at most 45 | 31.921 | mA | ff_hot | 22.865 | 31.921 | met on the schematic |
+| Highest VOUT above 1.8 V within 2 ms after the 0.5 ohm short is removed at 10 mA | at most 50 | -20.496 | mV | tt | -22.123 | -20.496 | met on the schematic |
+| Phase margin of the current-limit loop in a 0.5 ohm short | at least 45 | 71.775 | deg | ff_hot | 71.775 | 82.285 | met on the schematic |
+| VOUT at which the PGOOD comparator rises on a slow VOUT ramp, as a percent of the output level at code 16 | at least 93, at most 96 | 94.378 | % | ss_cold | 94.378 | 94.396 | met on the schematic |
+| Rising less falling VOUT threshold of the PGOOD comparator | at least 20 | 31.106 | mV | ss_cold | 31.106 | 39.485 | met on the schematic |
+| Delay from the PGOOD comparator rising to PGOOD rising | at least 1.4 | 1.8101 | ms | ff_hot | 1.8101 | 3.5645 | met on the schematic |
+| Highest PGOOD level while VOUT is below 1.6 V during the power-up from VIN, with 10 Mohm from PGOOD to VOUT, STATE low and tied to VOUT | at most 0.3 | 0.00032752 | V | ss_cold state_connection=0 | 0.00024855 | 0.00032752 | met on the schematic |
+| Highest PGOOD level while VOUT is below 1.6 V after VIN dips to 0.5 V, with STATE tied to VOUT | at most 0.3 | 1.6003e-06 | V | ss_cold | 2.608e-07 | 1.6003e-06 | met on the schematic |
+| Lowest PGOOD level through the handover, with 10 mA stepped 20 us after STATE rises | at least 1.5 | 1.7777 | V | ss_cold | 1.7777 | 1.7792 | met on the schematic |
+| Delay from STATE rising to READY rising, code 16 at 0.1 uA | at most 20 | 12.711 | us | ss_cold | 8.4153 | 12.711 | met on the schematic |
+| Delay from STATE rising to READY rising at 70 C and 2.2 V | at most 20 | 11.993 | us | ss_cold temp=70 vdd=2.2 | 9.5159 | 11.993 | met on the schematic |
+| Delay from STATE falling to READY falling | at most 2 | 0.01411 | us | ss_cold | 0.01094 | 0.01411 | met on the schematic |
+| Handover drop with the load stepped from 0.1 uA to 10 mA in 1 us as READY rises | at most 50 | 24.388 | mV | ss_cold | 22.484 | 24.388 | met on the schematic |
+| Handover drop with the load stepped as READY rises, at 70 C and 2.2 V | at most 50 | 32.963 | mV | ss_cold temp=70 vdd=2.2 | 31.507 | 32.963 | met on the schematic |
+| Standby supply current at 4.0 V and no load at every corner, divider and PGOOD comparator included | at most 0.8 | 0.75714 | uA | ff_hot vdd=4.0 | 0.55571 | 0.75714 | met on the schematic |
+| Output error 40 ms after VIN starts its 100 us ramp from 0 V into 18 kohm (0.1 mA at 1.8 V, twice the start-up load), with STATE low and tied to VOUT | at most 60 | 14.397 | mV | ff_hot load_resistance=18000 state_connection=1 | 0.453 | 14.397 | met on the schematic |
+| PGOOD 40 ms after VIN starts its 100 us ramp from 0 V into 18 kohm, with STATE low and tied to VOUT | at least 1.5 | 1.7856 | V | ff_hot load_resistance=18000 state_connection=1 | 1.7856 | 1.8007 | met on the schematic |
 
 The configurations of the drawn cells judge each cell alone on its extracted layout, after zero DRC errors and an LVS match. The standby OTA's offset row runs at typical, where the mismatch samples are drawn.
 
@@ -99,9 +122,10 @@ The planted faults and what caught them in that run:
 
 | Fault | Patch | Caught by |
 |---|---|---|
-| active pass pull-up returned to VOUT | tests/faults/pass_pullup_to_vout.patch | pass_leakage, 3.95e7 nA at ff_hot |
-| standby OTA tail mirror ten times too wide | tests/faults/standby_tail_ratio.patch | standby_iq, 3.49 uA at tt and 4.0 V |
+| active pass pull-up returned to VOUT | tests/faults/pass_pullup_to_vout.patch | pass_leakage, 3.96e7 nA at ff_hot |
+| standby OTA tail mirror ten times too wide | tests/faults/standby_tail_ratio.patch | standby_iq, 3.50 uA at tt and 4.0 V |
 | the same slip, on the model's gain parameter | tests/faults/standby_tail_ratio.patch | standby_ota_gain, 39.8 dB at ff_hot (39.8 dB to 45.3 dB at the three corners) |
+| sense device ten times too wide | tests/faults/sense_ten_times_wide.patch | handover_drop, 170 mV at ss_cold (150 mV to 170 mV at the three corners) |
 | a trim switch drain joined to the wrong segment node | tests/faults/trim_switch_drain.patch | LVS of the divider |
 
 ## Verification
