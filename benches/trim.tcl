@@ -146,7 +146,7 @@ proc bench::deck {header netlist vref {state_step 0} {extra {}}} {
         "* Some active points still ran gmin and source stepping out and stopped at a" \
         "* transient op with VOUT short of regulation and OAS near ground. Starting" \
         "* from the regulating state of the 3.0 V active points finds it, and the" \
-        "* standby points, where STATE low leaves one solution, reach theirs from there." \
+        "* standby points reach the same figures from there as from zero." \
         ".nodeset v(vout)=1.8 v(xdut.pga)=2.1 v(xdut.oas)=2.5 v(xdut.act)=3.0 v(xdut.actb)=0" \
         "" \
         "xdut vin 0 vout vref state trim0 trim1 trim2 trim3 trim4 pgood ready tnr_regulator"] \

@@ -261,7 +261,7 @@ The first limit bench read the limit as the load setting at the point where VOUT
 Trim bench active points with the latch
 ---------------------------------------
 
-The CI run of commit 023bf85 measured no value for 21 of the 90 trim runs. At the active point (3.0 V, 27 C, 0.1 uA) the operating point ran gmin and source stepping out and ended in a transient operating point, which the bench refuses, with VOUT at 1.26 V to 1.44 V and OAS near ground. Holding the latch set with 1 ohm from VIN to SET at the active points, as the noise bench does, left two of 30 runs at ss_cold failing, and a nodeset on VOUT alone or with the pass gate still left one. The trim deck now starts every point from the regulating state of the active points (VOUT, the pass gate, OAS, ACT and ACTB), and all 90 runs converge. The standby points have one solution with STATE low, and their figures did not move (trimmed error 3.0869 mV at tt sample 22 before and after, trim bench by signoff sim at each corner, schematic with the standby OTA and divider extracted).
+The CI run of commit 023bf85 measured no value for 21 of the 90 trim runs. At the active point (3.0 V, 27 C, 0.1 uA) the operating point ran gmin and source stepping out and ended in a transient operating point, which the bench refuses, with VOUT at 1.26 V to 1.44 V and OAS near ground. Holding the latch set with 1 ohm from VIN to SET at the active points, as the noise bench does, left two of 30 runs at ss_cold failing, and a nodeset on VOUT alone or with the pass gate still left one. The trim deck now starts every point from the regulating state of the active points (VOUT, the pass gate, OAS, ACT and ACTB), and all 90 runs converge. The standby figures did not move (trimmed error 3.0869 mV at tt sample 22 before and after, trim bench by signoff sim at each corner, schematic with the standby OTA and divider extracted).
 
 CI time with the new cells
 --------------------------
