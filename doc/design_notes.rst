@@ -266,4 +266,4 @@ The CI run of commit 023bf85 measured no value for 21 of the 90 trim runs. At th
 CI time with the new cells
 --------------------------
 
-The same CI run took 2010 s, over its 30 minutes, because the latch, the limit and the status cell slowed every bench and added the hot-plug, limit, status and brown-out benches. This ngspice solves with Sparse 1.3 unless told otherwise. With KLU the power-up bench at tt with STATE tied took 56 s instead of 120 s, with every figure equal to the printed digits (run by hand on the deck that signoff wrote). KLU for every bench took CI to 1006 s on commit f248b30, but there the active loop bench at ss_cold and 10 uA and the status dip bench at tt fell back to a transient operating point, which found no crossover in the one and left the reference dead in the other, while Sparse converges both. Only the decks that run longest and start from a point that KLU solves now ask for it, which are the trim deck with the benches built on it, the power-up bench and the hot-plug bench. The noise deck of the curves keeps Sparse, because KLU breaks the noise analysis.
+The same CI run took 2010 s, over its 30 minutes, after the latch, the limit and the status cell had joined the macro and brought the hot-plug, limit, status and brown-out benches. This ngspice solves with Sparse 1.3 unless told otherwise. With KLU the power-up bench at tt with STATE tied took 56 s instead of 120 s, with every figure equal to the printed digits (run by hand on the deck that signoff wrote). KLU for every bench took CI to 1006 s on commit f248b30, but there the active loop bench at ss_cold and 10 uA and the status dip bench at tt fell back to a transient operating point, which found no crossover in the one and left the reference dead in the other, while Sparse converges both. Only the decks that run longest and start from a point that KLU solves now ask for it, which are the trim deck with the benches built on it, the power-up bench and the hot-plug bench. Summed over their runs in CI, with eight runs sharing the cores each time, the trim bench took 1682 s against 4209 s, the power-up bench 727 s against 1648 s and the hot-plug bench 277 s against 657 s (CI runs of a255ce4 and 023bf85, where 21 trim runs of the second stopped early at their failed active point). The noise deck of the curves keeps Sparse, because KLU breaks the noise analysis.
