@@ -34,7 +34,8 @@ build/model/%.osdi: model/%.va
 	@test -s $@
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := build/layout/tnr_divider.gds build/layout/tnr_standby_ota.gds
+DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
 layout: $(LAYOUTS)
 
@@ -43,9 +44,9 @@ build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	@test -s $@
 
-.SECONDARY: build/layout/tnr_divider.png build/layout/tnr_standby_ota.png
+.SECONDARY: $(DRAWN:%=build/layout/%.png)
 
-pictures: doc/tnr_divider_layout.png doc/tnr_standby_ota_layout.png
+pictures: $(DRAWN:%=doc/%_layout.png)
 
 build/layout/%.png: build/layout/%.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@
