@@ -17,20 +17,17 @@ N 20 -330 20 -400 {lab=VIN}
 N 20 -300 140 -300 {lab=VIN}
 N 140 -300 140 -400 {lab=VIN}
 N 20 -270 20 -200 {lab=PGA}
-C {devices/capa.sym} 460 -300 2 0 {name=C1 value=20f}
-T {estimated wire load} 490 -310 0 0 0.2 0.2 {}
-N 460 -330 460 -400 {lab=VIN}
-N 460 -270 460 -200 {lab=PGA}
 N -400 -200 20 -200 {lab=PGA}
 N 20 -200 460 -200 {lab=PGA}
 N 460 -200 700 -200 {lab=PGA}
 N 700 -200 740 -200 {lab=PGA}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 760 -200 0 0 {name=M1 W=1500 L=1 nf=30 mult=1 ad=435 as=435 pd=1517.4 ps=1617.4 nrd=0.000193 nrs=0.000193 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 760 -200 0 0 {name=M1 W=1500 L=1 nf=30 mult=1 ad=232 as=232 pd=1609.28 ps=1609.28 nrd=0.000193 nrs=0.000193 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 T {30 fingers of 50 um, 13.5 mA at ss and 70 C
 with 1.9 V source-gate and 0.4 V across,
 so 10 mA holds with margin at 2.2 V} 930 -260 0 0 0.2 0.2 {}
-T {junction areas and perimeters from the finger
-geometry, 15 shared drain strips of 0.58 um} 930 -204 0 0 0.2 0.2 {}
+T {junction areas and perimeters as drawn in
+layout/tnr_active_pass.tcl, two halves of 15
+fingers with 16 drain strips of 0.29 um} 930 -204 0 0 0.2 0.2 {}
 N 780 -230 780 -400 {lab=VIN}
 N 780 -200 900 -200 {lab=VIN}
 N 900 -200 900 -400 {lab=VIN}
