@@ -172,6 +172,7 @@ proc pickups {ys top} {
     }
     return [list $longest $shares]
 }
+# at each pickup a via1 column (0.29 mA a cut), a metal2 pad (2.8 mA/um) and a via2 column (0.48 mA a cut)
 set h1 [expr {[area_for via1 $via1_count] / 2.0}]
 set h2 [expr {[area_for via2 $via2_count] / 2.0}]
 set density [expr {2 * $finger_current / $width}]
@@ -199,7 +200,7 @@ foreach net {VIN VOUT} {
     }
 }
 
-# metal3 straps, VIN running east into its spine, VOUT ending before it
+# metal3 straps (6.8 mA/um), VIN running east into its spine, VOUT ending before it
 set xs_in {}
 set xs_out {}
 foreach strip $strips {
@@ -227,7 +228,7 @@ foreach y $straps(VOUT) current $strap_current(VOUT) {
     carry "via3 along the VOUT strap at y $y" via3 [expr {$via3_rows * $via3_columns}] cuts $current
 }
 
-# VIN spine on metal3 and VOUT sheet on metal4, both reaching the east edge as pins
+# VIN spine on metal3 and VOUT sheet on metal4 (6.8 mA/um each), both reaching the east edge as pins
 set sheet_south [expr {[lindex $straps(VOUT) 0] - $strap_height / 2 - 0.5}]
 set sheet_north [expr {[lindex $straps(VOUT) end] + $strap_height / 2 + 0.5}]
 rect metal3 $spine_west 0.0 $edge $width
@@ -270,6 +271,11 @@ rect nwell [expr {$ring_west - 0.78}] [expr {$ring_south - 0.78}] [expr {$ring_e
 foreach y {5.0 12.5 25.0 37.5 45.0} {
     via {via1 via2} [expr {$ring_east + 0.225}] $y
 }
+
+# a tap down the gap from the south ring, since the middle fingers lie over 15 um from the ring (LU.3)
+set tap_north 38.0
+foreach layer {mvnsd locali metal1} {rect $layer -0.225 $ring_south 0.225 $tap_north}
+foreach layer {mvnsc viali} {rect $layer -0.085 [expr {$ring_south + 0.2}] 0.085 [expr {$tap_north - 0.14}]}
 
 # west pins on metal2
 set west_edge [expr {$ring_west - 0.78}]

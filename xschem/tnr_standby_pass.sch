@@ -16,10 +16,6 @@ N 20 -330 20 -400 {lab=VIN}
 N 20 -300 140 -300 {lab=VIN}
 N 140 -300 140 -400 {lab=VIN}
 N 20 -270 20 -200 {lab=PGS}
-C {devices/capa.sym} 460 -300 2 0 {name=C1 value=5f}
-T {estimated wire load} 490 -310 0 0 0.2 0.2 {}
-N 460 -330 460 -400 {lab=VIN}
-N 460 -270 460 -200 {lab=PGS}
 N -400 -200 20 -200 {lab=PGS}
 N 20 -200 460 -200 {lab=PGS}
 N 460 -200 740 -200 {lab=PGS}

@@ -1,0 +1,282 @@
+set output build/layout/tnr_standby_pass.gds
+if {[info exists ::env(LAYOUT_GDS)]} {set output $::env(LAYOUT_GDS)}
+
+# current limits at 90 C, from the kit's technology LEF (sky130_fd_sc_hd__nom.tlef,
+# DCCURRENTDENSITY AVERAGE, Iavg_max at Tj = 90 C), in mA per um of width or mA per cut
+set allowed(metal1) 2.8
+set allowed(metal2) 2.8
+set allowed(metal3) 6.8
+set allowed(metal4) 6.8
+set allowed(mcon) 0.36
+set allowed(via1) 0.29
+set allowed(via2) 0.48
+set allowed(via3) 0.48
+
+# the largest current is the 2.2 mA that charges VOUT at ff_hot before PGOOD rises
+# a short of VOUT at ff_hot with PGS at 0 V and VIN at 4.0 V draws less, 2.18 mA on the schematic
+# (signoff sim --schematic of a probe deck on tnr_standby_pass), so 2.2 mA sizes the wiring
+set limit 2.2
+set design 0.05
+
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# Magic cuts a contact area into squares: border, cut and spacing of each via layer in its cifoutput
+set cutrule(mcon) {0.0 0.17 0.19}
+set cutrule(via1) {0.055 0.15 0.17}
+set cutrule(via2) {0.04 0.2 0.2}
+set cutrule(via3) {0.06 0.2 0.2}
+proc cuts_along {type length} {
+    lassign $::cutrule($type) border cut space
+    return [expr {int(floor(($length - 2 * $border + $space) / ($cut + $space) + 1e-6))}]
+}
+proc area_for {type count} {
+    lassign $::cutrule($type) border cut space
+    return [expr {$count * $cut + ($count - 1) * $space + 2 * $border}]
+}
+
+# the table of what is drawn, and a stop wherever it carries less than the kit allows
+set table {}
+proc carry {what layer size unit current_limit} {
+    global allowed limit design
+    set capacity [expr {$size * $allowed($layer)}]
+    set current_design [expr {$current_limit * $design / $limit}]
+    lappend ::table [format "%-44s %-7s %8.2f %-4s %8.3f mA %8.3f mA %8.3f mA" \
+        $what $layer $size $unit $current_design $current_limit $capacity]
+    if {$current_limit > $capacity} {
+        error "$what carries [format %.3f $current_limit] mA at $limit mA, more than the $capacity mA that $layer allows at 90 C"
+    }
+}
+
+# a device cell made once by the kit's generator, then placed by its origin
+proc device {name kind args} {
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__${kind} $name {*}$args guard 0
+    set cell [instance list celldef $name]
+    select cell $name
+    delete
+    return $cell
+}
+
+proc place {cell name orientation x y} {
+    box 0 0 0 0
+    getcell $cell $orientation child 0 0 parent ${x}um ${y}um
+    identify $name
+}
+
+proc ring {x1 y1 x2 y2 diffusion contact} {
+    set w 0.45
+    set c 0.14
+    foreach {a b c2 d} [list \
+            [expr {$x1 - $w}] [expr {$y1 - $w}] [expr {$x2 + $w}] $y1 \
+            [expr {$x1 - $w}] $y2 [expr {$x2 + $w}] [expr {$y2 + $w}] \
+            [expr {$x1 - $w}] $y1 $x1 $y2 \
+            $x2 $y1 [expr {$x2 + $w}] $y2] {
+        foreach layer [list $diffusion locali metal1] {rect $layer $a $b $c2 $d}
+    }
+    foreach {a b c2 d} [list \
+            [expr {$x1 - $w + $c}] [expr {$y1 - $w + $c}] [expr {$x2 + $w - $c}] [expr {$y1 - $c}] \
+            [expr {$x1 - $w + $c}] [expr {$y2 + $c}] [expr {$x2 + $w - $c}] [expr {$y2 + $w - $c}] \
+            [expr {$x1 - $w + $c}] [expr {$y1 - $w + $c}] [expr {$x1 - $c}] [expr {$y2 + $w - $c}] \
+            [expr {$x2 + $c}] [expr {$y1 - $w + $c}] [expr {$x2 + $w - $c}] [expr {$y2 + $w - $c}]] {
+        rect $contact $a $b $c2 $d
+        rect viali $a $b $c2 $d
+    }
+}
+
+proc via {types x y {size 0.4}} {
+    set h [expr {$size / 2.0}]
+    set pads {via1 {metal1 0.06 0 metal2 0.06 0} via2 {metal2 0.09 0 metal3 0.05 0.05}}
+    foreach type $types {
+        foreach {layer dx dy} [dict get $pads $type] {
+            rect $layer [expr {$x - $h - $dx}] [expr {$y - $h - $dy}] [expr {$x + $h + $dx}] [expr {$y + $h + $dy}]
+        }
+        rect $type [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    }
+}
+
+proc pin {name layer x1 y1 x2 y2 index} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+    port make $index
+}
+
+load tnr_standby_pass
+snap internal
+
+set fingers 2
+set width 10.0
+set length 1.0
+set pitch [expr {$length + 0.29}]
+set pass [device unit_pass pfet_g5v0d10v5 w $width l $length nf $fingers topc 0 botc 1]
+set pullup [device unit_pullup pfet_g5v0d10v5 w 1 l 0.5 nf 1 topc 1 botc 0]
+
+# the generator centres a device with one gate contact 0.18 um away from it
+set shift 0.18
+
+# two fingers, diffusion from y 0 to 10, the middle strip VOUT and the outer ones VIN
+place $pass pass 0 0 [expr {$width / 2 - $shift}]
+set strips [list [list [expr {-$pitch}] VIN 1] [list 0.0 VOUT 2] [list $pitch VIN 1]]
+
+# straps across the fingers, VOUT twice around one VIN
+set straps(VIN) {5.0}
+set straps(VOUT) {2.5 7.5}
+set strap_height 1.2
+set via1_count 5
+set via2_count 3
+
+set finger_current [expr {$limit / $fingers}]
+
+# mcon along each strip, as the generator draws them (0.36 mA a cut)
+set mcon_count [cuts_along mcon [expr {$width - 0.12}]]
+carry "mcon on the strip fed by two fingers" mcon $mcon_count cuts [expr {2 * $finger_current}]
+
+# metal1 strips of the generator (0.23 um at 2.8 mA/um), each picked up at its straps
+# a segment between two pickups feeds each from its middle, a segment at a strip end feeds one
+proc pickups {ys top} {
+    set ys [lsort -real $ys]
+    set bounds [list 0.0]
+    for {set i 0} {$i < [llength $ys] - 1} {incr i} {
+        lappend bounds [expr {([lindex $ys $i] + [lindex $ys [expr {$i + 1}]]) / 2.0}]
+    }
+    lappend bounds $top
+    set longest [expr {max([lindex $ys 0], $top - [lindex $ys end])}]
+    for {set i 0} {$i < [llength $ys] - 1} {incr i} {
+        set longest [expr {max($longest, ([lindex $ys [expr {$i + 1}]] - [lindex $ys $i]) / 2.0)}]
+    }
+    set shares {}
+    for {set i 0} {$i < [llength $ys]} {incr i} {
+        lappend shares [expr {[lindex $bounds [expr {$i + 1}]] - [lindex $bounds $i]}]
+    }
+    return [list $longest $shares]
+}
+# at each pickup a via1 column (0.29 mA a cut), a metal2 pad (2.8 mA/um) and a via2 column (0.48 mA a cut)
+set h1 [expr {[area_for via1 $via1_count] / 2.0}]
+set h2 [expr {[area_for via2 $via2_count] / 2.0}]
+foreach net {VIN VOUT} {
+    set fed_most 0
+    foreach strip $strips {
+        if {[lindex $strip 1] eq $net} {set fed_most [expr {max($fed_most, [lindex $strip 2])}]}
+    }
+    set density [expr {$fed_most * $finger_current / $width}]
+    lassign [pickups $straps($net) $width] longest shares
+    set strap_current($net) [lrepeat [llength $straps($net)] 0.0]
+    carry "metal1 strip segment, $net, longest [format %.2f $longest] um" metal1 0.23 um [expr {$density * $longest}]
+    set crossing [expr {$density * [tcl::mathfunc::max {*}$shares]}]
+    carry "via1 at a $net strip and strap" via1 $via1_count cuts $crossing
+    carry "metal2 pad at a $net strip and strap" metal2 0.46 um $crossing
+    carry "via2 at a $net strip and strap" via2 $via2_count cuts $crossing
+    foreach strip $strips {
+        lassign $strip x strip_net fed
+        if {$strip_net ne $net} continue
+        set i 0
+        foreach y $straps($net) {
+            rect metal1 [expr {$x - 0.19}] [expr {$y - $h1}] [expr {$x + 0.19}] [expr {$y + $h1}]
+            rect via1 [expr {$x - 0.13}] [expr {$y - $h1}] [expr {$x + 0.13}] [expr {$y + $h1}]
+            rect metal2 [expr {$x - 0.23}] [expr {$y - $h1}] [expr {$x + 0.23}] [expr {$y + $h1}]
+            rect via2 [expr {$x - 0.14}] [expr {$y - $h2}] [expr {$x + 0.14}] [expr {$y + $h2}]
+            set share [expr {$fed * $finger_current / $width * [lindex $shares $i]}]
+            lset strap_current($net) $i [expr {[lindex $strap_current($net) $i] + $share}]
+            incr i
+        }
+    }
+}
+
+# metal3 straps (6.8 mA/um) over the whole device, VIN running east into its spine, VOUT ending before it
+set xs {}
+foreach strip $strips {lappend xs [lindex $strip 0]}
+set west [expr {[tcl::mathfunc::min {*}$xs] - 0.5}]
+set east_out [expr {[tcl::mathfunc::max {*}$xs] + 0.5}]
+set spine_west [expr {[tcl::mathfunc::max {*}$xs] + 1.0}]
+set spine_width 1.5
+set edge [expr {$spine_west + $spine_width}]
+foreach y $straps(VIN) current $strap_current(VIN) {
+    rect metal3 $west [expr {$y - $strap_height / 2}] $spine_west [expr {$y + $strap_height / 2}]
+    carry "metal3 strap VIN at y $y, at the spine" metal3 $strap_height um $current
+}
+
+# VOUT straps rise to a metal4 sheet through via3 along their length (0.48 mA a cut)
+set via3_rows [cuts_along via3 [expr {$strap_height - 0.2}]]
+set via3_columns [cuts_along via3 [expr {$east_out - $west - 0.6}]]
+foreach y $straps(VOUT) current $strap_current(VOUT) {
+    rect metal3 $west [expr {$y - $strap_height / 2}] $east_out [expr {$y + $strap_height / 2}]
+    rect via3 [expr {$west + 0.3}] [expr {$y - $strap_height / 2 + 0.1}] [expr {$east_out - 0.3}] [expr {$y + $strap_height / 2 - 0.1}]
+    carry "metal3 strap VOUT at y $y, whole current" metal3 $strap_height um $current
+    carry "via3 along the VOUT strap at y $y" via3 [expr {$via3_rows * $via3_columns}] cuts $current
+}
+
+# VIN spine on metal3 and VOUT sheet on metal4 (6.8 mA/um each), both reaching the east edge as pins
+set sheet_south [expr {[lindex $straps(VOUT) 0] - $strap_height / 2 - 0.5}]
+set sheet_north [expr {[lindex $straps(VOUT) end] + $strap_height / 2 + 0.5}]
+rect metal3 $spine_west 0.0 $edge $width
+rect metal4 [expr {$west - 0.2}] $sheet_south $edge $sheet_north
+carry "metal3 spine VIN, whole current" metal3 $spine_width um $limit
+carry "metal4 sheet VOUT, whole current" metal4 [expr {$sheet_north - $sheet_south}] um $limit
+
+# gate pull-up west of the pass device, source on the ring, drain on the gate line
+set xpull -4.0
+set ypull 4.5
+place $pullup pullup 0 $xpull [expr {$ypull + 0.5 + $shift}]
+set ring_west -6.0
+set gate_line -0.6
+rect metal1 $ring_west [expr {$ypull + 0.3}] [expr {$xpull - 0.28}] [expr {$ypull + 0.7}]
+rect metal1 [expr {$xpull + 0.28}] $gate_line [expr {$xpull + 0.51}] [expr {$ypull + 0.1}]
+rect metal1 [expr {$xpull + 0.28}] $gate_line [expr {$pitch + 0.48}] -0.205
+set yact [expr {$ypull + 2.0}]
+rect metal1 [expr {$xpull - 0.13}] [expr {$ypull + 1.2}] [expr {$xpull + 0.13}] [expr {$yact + 0.13}]
+via via1 $xpull $yact 0.26
+
+# PGS leaves the gate line downwards on metal3
+set ypgs -0.4
+via {via1 via2} 0.0 $ypgs
+
+# nwell tap ring on VIN, tied to the spine on its east side
+set ring_east [expr {[tcl::mathfunc::max {*}$xs] + 1.35}]
+set ring_south -1.5
+set ring_north [expr {$width + 1.0}]
+ring $ring_west $ring_south $ring_east $ring_north mvnsd mvnsc
+rect nwell [expr {$ring_west - 0.78}] [expr {$ring_south - 0.78}] [expr {$ring_east + 0.78}] [expr {$ring_north + 0.78}]
+foreach y {0.5 5.0 9.5} {
+    via {via1 via2} [expr {$ring_east + 0.225}] $y
+}
+
+set west_edge [expr {$ring_west - 0.78}]
+set south_edge [expr {$ring_south - 0.78}]
+rect metal2 $west_edge [expr {$yact - 0.2}] [expr {$xpull + 0.19}] [expr {$yact + 0.2}]
+rect metal3 -0.2 $south_edge 0.2 $ypgs
+
+pin VIN metal3 [expr {$edge - 0.4}] 0.0 $edge $width 1
+pin VOUT metal4 [expr {$edge - 0.4}] $sheet_south $edge $sheet_north 2
+pin PGS metal3 -0.2 $south_edge 0.2 [expr {$south_edge + 0.4}] 3
+pin ACTB metal2 $west_edge [expr {$yact - 0.2}] [expr {$west_edge + 0.4}] [expr {$yact + 0.2}] 4
+
+# cut counts of each terminal, against the totals that its largest current needs
+foreach net {VIN VOUT} {
+    set strips_on 0
+    foreach strip $strips {if {[lindex $strip 1] eq $net} {incr strips_on}}
+    set total(mcon) [expr {$strips_on * $mcon_count}]
+    set total(via1) [expr {$strips_on * [llength $straps($net)] * $via1_count}]
+    set total(via2) [expr {$strips_on * [llength $straps($net)] * $via2_count}]
+    foreach type {mcon via1 via2} {
+        carry "all $type of $net" $type $total($type) cuts $limit
+    }
+}
+carry "all via3 of VOUT" via3 [expr {[llength $straps(VOUT)] * $via3_rows * $via3_columns}] cuts $limit
+
+puts [format "%-44s %-7s %13s %11s %11s %11s" item layer size "at $design mA" "at $limit mA" "allowed"]
+foreach line $table {puts $line}
+
+select top cell
+puts [format "cell size: %.2f um by %.2f um" [expr {[box width] * 0.005}] [expr {[box height] * 0.005}]]
+drc check
+drc catchup
+set errors [drc list count total]
+puts "drc errors: $errors"
+if {$errors > 0} {
+    foreach {why boxes} [drc listall why] {puts "  $why: [llength $boxes]"}
+}
+file mkdir [file dirname $output]
+gds write $output
+quit -noprompt
