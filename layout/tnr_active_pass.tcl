@@ -1,5 +1,7 @@
 set output build/layout/tnr_active_pass.gds
 if {[info exists ::env(LAYOUT_GDS)]} {set output $::env(LAYOUT_GDS)}
+# an earlier layout must not survive a stop on the current table
+file delete -force $output
 
 # current limits at 90 C, from the kit's technology LEF (sky130_fd_sc_hd__nom.tlef,
 # DCCURRENTDENSITY AVERAGE, Iavg_max at Tj = 90 C), in mA per um of width or mA per cut
@@ -44,7 +46,7 @@ proc carry {what layer size unit current_limit} {
     lappend ::table [format "%-44s %-7s %8.2f %-4s %8.3f mA %8.3f mA %8.3f mA" \
         $what $layer $size $unit $current_design $current_limit $capacity]
     if {$current_limit > $capacity} {
-        error "$what carries [format %.3f $current_limit] mA at $limit mA, more than the $capacity mA that $layer allows at 90 C"
+        error "$what carries [format %.3f $current_limit] mA at $limit mA, more than the [format %.3f $capacity] mA that $layer allows at 90 C"
     }
 }
 
