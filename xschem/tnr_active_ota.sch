@@ -62,15 +62,7 @@ N 280 -450 400 -450 {lab=VIN}
 N 400 -450 540 -450 {lab=VIN}
 N 540 -450 560 -450 {lab=VIN}
 N 560 -450 860 -450 {lab=VIN}
-C {devices/capa.sym} -100 -220 0 0 {name=C1 value=5f}
 C {lab_wire.sym} -100 -250 0 0 {name=l1 lab=MIR}
-T {estimated wire load} -170 -300 0 0 0.2 0.2 {}
-N -100 -190 -100 -100 {lab=VSS}
-N -100 -100 -160 -100 {lab=VSS}
-C {devices/capa.sym} 100 -220 0 0 {name=C3 value=5f}
-T {estimated wire load} 60 -300 0 0 0.2 0.2 {}
-N 100 -190 100 -100 {lab=VSS}
-N 100 -100 160 -100 {lab=VSS}
 N -280 -120 -280 -60 {lab=TAIL}
 N 280 -120 280 -60 {lab=TAIL}
 N -280 -60 0 -60 {lab=TAIL}
@@ -78,10 +70,6 @@ N 0 -60 240 -60 {lab=TAIL}
 N 240 -60 280 -60 {lab=TAIL}
 N 0 -60 0 30 {lab=TAIL}
 C {lab_wire.sym} 0 -60 0 0 {name=l2 lab=TAIL}
-C {devices/capa.sym} 240 10 0 0 {name=C2 value=5f}
-T {estimated wire load} 310 -5 0 0 0.2 0.2 {}
-N 240 -60 240 -20 {lab=TAIL}
-N 240 40 240 250 {lab=VSS}
 T {tail enable, series with the bias sink} -650 85 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -20 60 0 0 {name=M5 W=4 L=1 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 N -700 60 -40 60 {lab=ACT}
