@@ -123,26 +123,4 @@ N 1320 -30 1320 40 {lab=OAS}
 N 1320 40 1440 40 {lab=OAS}
 N 1320 -60 1360 -60 {lab=VSS}
 N 1360 -60 1360 300 {lab=VSS}
-C {devices/capa.sym} -100 -150 0 0 {name=C2 value=5f}
-N -100 -180 -100 -200 {lab=}
-N -100 -200 20 -200 {lab=}
-N -100 -120 -100 -100 {lab=}
-C {lab_pin.sym} -100 -100 0 0 {name=l2 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 440 -230 0 0 {name=C3 value=10f}
-N 440 -300 440 -260 {lab=}
-N 440 -200 440 -180 {lab=}
-C {lab_pin.sym} 440 -180 0 0 {name=l3 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 440 60 0 0 {name=C4 value=20f}
-N 440 0 440 30 {lab=}
-N 440 90 440 110 {lab=}
-C {lab_pin.sym} 440 110 0 0 {name=l4 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 760 -100 0 0 {name=C5 value=5f}
-N 760 -140 760 -130 {lab=}
-N 760 -70 760 -50 {lab=}
-C {lab_pin.sym} 760 -50 0 0 {name=l5 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1440 100 0 0 {name=C6 value=10f}
-N 1440 40 1440 70 {lab=}
-N 1440 130 1440 150 {lab=}
-C {lab_pin.sym} 1440 150 0 0 {name=l6 sig_type=std_logic lab=VSS}
-T {C2 to C6 are estimated wire load, C4 with the wire to tnr_bias} -380 380 0 0 0.2 0.2 {}
 C {lab_wire.sym} 760 -140 0 0 {name=l7 sig_type=std_logic lab=MIRROR}
