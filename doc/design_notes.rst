@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while designing, with its cause and its fix. A figure comes from the schematic netlists unless its note names the extracted layout of the standby OTA or the divider. A figure given with a bench name comes from `signoff sim` of that bench or from the CI run that a note names, and the others come from block decks run by hand outside the project, which are not kept.
+Each entry is a failure met while designing, with its cause and its fix. A figure comes from the schematic netlists unless its note names an extracted layout. A figure given with a bench name comes from `signoff sim` of that bench or from the CI run that a note names, and the others come from block decks run by hand outside the project, which are not kept.
 
 Standby load regulation at ss_cold
 ----------------------------------
@@ -267,3 +267,18 @@ CI time with the new cells
 --------------------------
 
 The same CI run took 2010 s, over its 30 minutes, after the latch, the limit and the status cell had joined the macro and brought the hot-plug, limit, status and brown-out benches. This ngspice solves with Sparse 1.3 unless told otherwise. With KLU the power-up bench at tt with STATE tied took 56 s instead of 120 s, with every figure equal to the printed digits (run by hand on the deck that signoff wrote). KLU for every bench took CI to 1006 s on commit f248b30, but there the active loop bench at ss_cold and 10 uA and the status dip bench at tt fell back to a transient operating point, which found no crossover in the one and left the reference dead in the other, while Sparse converges both. Only the decks that run longest and start from a point that KLU solves now ask for it, which are the trim deck with the benches built on it, the power-up bench and the hot-plug bench. Summed over their runs in CI, with eight runs sharing the cores each time, the trim bench took 1682 s against 4209 s, the power-up bench 727 s against 1648 s and the hot-plug bench 277 s against 657 s (CI runs of a255ce4 and 023bf85, where 21 trim runs of the second stopped early at their failed active point). The noise deck of the curves keeps Sparse, because KLU breaks the noise analysis.
+
+Pass array far from its taps
+----------------------------
+
+The first drawn active pass device failed Magic's latch-up rule LU.3, because the middle fingers of each half of the array lay more than 15 um from the nwell tap ring around it. An n-tap strip now runs up the gap between the two halves from the south side of the ring and ends below the sense device, which sits in the same gap (signoff run of tnr_active_pass).
+
+MIM plate reached past its spacing
+----------------------------------
+
+The first drawn limit failed Magic's rule capm.11, which keeps unrelated metal3 1.34 um from a MIM capacitor, because the via3 pad that brings ILP to the hold capacitor's top plate sat 0.94 um from it. The via now sits lower and reaches the top plate through a 2.6 um metal4 strap (signoff run of tnr_limit).
+
+Small via2 cuts in the follower
+-------------------------------
+
+The first drawn follower failed Magic's DRC on its via2 cuts, drawn 0.26 um wide as the scripts draw via1, against a 0.4 um minimum for via2. They are now drawn at the default via2 size (signoff run of tnr_follower).
