@@ -12,12 +12,15 @@ C {opin.sym} 620 -250 0 0 {name=p5 lab=OAS}
 C {iopin.sym} 40 160 0 0 {name=p6 lab=IAO}
 C {ipin.sym} -700 60 0 0 {name=p7 lab=ACT}
 C {ipin.sym} 1160 -200 0 1 {name=p8 lab=READY}
-T {input pair, 50 um^2 each for 1.2 mV threshold
-sigma, weak inversion for the most gm from 2 uA} -650 -120 0 0 0.2 0.2 {}
+T {input pair, 8 fingers of 12.5/0.9 a side (90 um^2) for about
+0.9 mV of pair offset sigma, weak inversion for the most gm from
+2 uA; L of 0.9 rather than 1 keeps the pair's gds up, so the longer
+loads raise the OTA gain only from 42 to 44 dB; W no more than
+100 a side, since a pair of W 200 let OAS fall at the wake} -650 -120 0 0 0.2 0.2 {}
 T {FB on the diode side, so FB above VREF raises
-OAS and turns the pass device off} -650 -75 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} -300 -150 0 0 {name=M1 W=50 L=1 nf=1 mult=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 -150 0 1 {name=M2 W=50 L=1 nf=1 mult=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+OAS and turns the pass device off} -650 -5 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -300 -150 0 0 {name=M1 W=100 L=0.9 nf=1 mult=1 ad=29 as=29 pd=200.6 ps=200.6 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 -150 0 1 {name=M2 W=100 L=0.9 nf=1 mult=1 ad=29 as=29 pd=200.6 ps=200.6 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 N -700 -150 -320 -150 {lab=FB}
 N 560 -150 320 -150 {lab=VREF}
 N -280 -150 -160 -150 {lab=VSS}
@@ -27,16 +30,18 @@ N 160 -150 160 -100 {lab=VSS}
 N 160 -100 160 60 {lab=VSS}
 N -160 -100 -160 250 {lab=VSS}
 N 160 60 160 250 {lab=VSS}
-T {mirror load, M3 50 um^2, saturation voltage
-near 0.09 V so OAS can rise to 0.2 V below
-VIN at no load with the OTA still in gain} -660 -425 0 0 0.2 0.2 {}
-T {L of 1.8 um sets the OTA gain near 42 dB, so the crossover stays near 110 kHz
-with the OAS pole above four times it, and keeps off the 2 um model bin edge} -660 -560 0 0 0.2 0.2 {}
-T {M4 is 36/28 of M3, a designed offset of about -9 mV at FB
+T {mirror load in units of 8/5.4, M3 302 um^2, M4 389 um^2:
+the load's share of the input offset falls with its L, to about
+0.7 mV sigma; W of 8 keeps the saturation voltage near 0.10 V
+(0.12 V at ff_hot) so OAS can rise to 0.2 V below VIN at no
+load with the OTA still in gain} -660 -580 0 0 0.2 0.2 {}
+T {L of 5.4 um with the pair at 0.9 um sets the OTA gain near 44 dB, so the active
+loop keeps 79 deg or more of phase margin at 10 mA with this cell extracted (crossover near 90 kHz)} -660 -660 0 0 0.2 0.2 {}
+T {M4 is 9/7 of M3 (72/56), a designed offset of about -9 mV at FB
 that holds the light-load active level near 12 mV below the
 standby level over the corners} 120 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -260 -350 0 1 {name=M3 W=28 L=1.8 nf=1 mult=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 nrd=0.0104 nrs=0.0104 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 260 -350 0 0 {name=M4 W=36 L=1.8 nf=1 mult=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 nrd=0.00806 nrs=0.00806 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -260 -350 0 1 {name=M3 W=56 L=5.4 nf=1 mult=1 ad=16.24 as=16.24 pd=112.6 ps=112.6 nrd=0.00518 nrs=0.00518 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 260 -350 0 0 {name=M4 W=72 L=5.4 nf=1 mult=1 ad=20.88 as=20.88 pd=144.6 ps=144.6 nrd=0.00403 nrs=0.00403 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N -280 -380 -280 -450 {lab=VIN}
 N 280 -380 280 -450 {lab=VIN}
 N -280 -350 -400 -350 {lab=VIN}
