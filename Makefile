@@ -82,7 +82,7 @@ crossings: netlists
 # the electrical characteristics of doc/datasheet.rst, from the values of a signoff run
 datasheet:
 	@test -n "$(RUN)" || { echo "datasheet: set RUN to the name of the run that wrote VALUES"; exit 1; }
-	tclsh tcl/datasheet.tcl "$(RUN)" doc/electrical.rst $(foreach name,regulator tnr_divider tnr_standby_ota,$(name)=$(VALUES)/$(name)/spec/values.csv)
+	tclsh tcl/datasheet.tcl "$(RUN)" doc/electrical.rst $(foreach name,regulator $(DRAWN),$(name)=$(VALUES)/$(name)/spec/values.csv)
 
 crossings-doc:
 	tclsh tcl/crossings.tcl --document doc/crossings.rst $(CROSSINGS)/results.rst

@@ -16,8 +16,16 @@ from PIL import Image
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 COLOURS = {"tt": "#1f77b4", "ss_cold": "#2ca02c", "ff_hot": "#d62728"}
 NUMBER = re.compile(r"^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$")
-VIEWS = "schematic, with the standby OTA and divider extracted"
-EXTRACTED = ["tnr_standby_ota", "tnr_divider"]
+VIEWS = "seven drawn cells extracted, bias, mode and status cells from their schematics"
+EXTRACTED = [
+    "tnr_standby_ota",
+    "tnr_standby_pass",
+    "tnr_divider",
+    "tnr_active_ota",
+    "tnr_follower",
+    "tnr_active_pass",
+    "tnr_limit",
+]
 TRIMMED_LIMIT_MV = 10.0
 YIELD_SAMPLES = 1000
 

@@ -53,15 +53,25 @@ set entries {
     {regulator handover_at_ready_hot_low "Handover drop" "10 mA step as READY rises, 70 C and 2.2 V" max core}
     {tnr_divider divider_step_error "Trim step error" "all 32 codes" max divider}
     {tnr_standby_ota standby_ota_offset "Standby OTA input offset" "3 sigma about the mean of 30 samples" max ota}
+    {tnr_active_ota active_ota_offset "Active OTA input offset" "3 sigma about the mean of 30 samples, designed -9.18 mV at tt" max active_ota}
+    {tnr_follower follower_pole "Follower pole" "active pass gate as its load, 100 uA into 1.8 V" min follower}
+    {tnr_active_pass active_pass_sense_ratio "Sense ratio" "pass over sense current at 10 mA, design 1000" min active_pass}
+    {tnr_limit limit_output "Limit output current" "into OAS at twice the trip sense current" min limit}
+    {tnr_standby_pass standby_pass_current "Standby pass current" "gate at the schematic's 50 uA voltage, VOUT 1.8 V" min standby_pass}
     {regulator standby_ota_gain "Standby OTA gain" "3.0 V, 0.1 uA to 60 uA pass-gate levels" min blocks}
     {regulator model_agreement "Model against transistors" "trimmed output at 2.2 V to 4.0 V, 0 C to 70 C, 0.1 uA to 50 uA" max model}
     {regulator model_trim_yield "Trim yield within 10 mV" "1,000 model samples" min model}
 }
 
 set sources {
-    core "schematic, standby OTA and divider extracted"
+    core "seven cells extracted, bias, mode and status cells schematic"
     divider "extracted divider"
     ota "extracted standby OTA"
+    active_ota "extracted active OTA"
+    follower "extracted follower"
+    active_pass "extracted active pass device"
+    limit "extracted limit"
+    standby_pass "extracted standby pass device"
     blocks "block run of the extracted standby OTA"
     model "Verilog-A model, parameters from the extracted core"
 }
