@@ -29,6 +29,12 @@ bload vout 0 i = {active}*v(active_profile) + {standby}*v(standby_profile)
 xdut vin 0 vout vref state trim0 trim1 trim2 trim3 trim4 pgood ready tnr_regulator
 .include $ROOT/spice/tnr_regulator.spice
 
+* latch set, as after a power-up
+* With STATE high the circuit has a second operating point with the latch
+* cleared and VOUT low, so the transient starts with the latch held set,
+* released at time 0.
+.ic v(xdut.xmode.qb)=0
+
 .csparam mode = {active}
 .save v(vout) v(vin) v(xdut.act) v(xdut.xbias.vr) i(vsense) v(standby_profile) v(active_profile)
 

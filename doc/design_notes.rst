@@ -282,3 +282,18 @@ Small via2 cuts in the follower
 -------------------------------
 
 The first drawn follower failed Magic's DRC on its via2 cuts, drawn 0.26 um wide as the scripts draw via1, against a 0.4 um minimum for via2. They are now drawn at the default via2 size (signoff run of tnr_follower).
+
+Active OTA offset on the drawn cell
+-----------------------------------
+
+The first drawing of the active OTA kept the schematic's sizes, a pair of 50 um by 1 um a side and loads of 28 um and 36 um by 1.8 um in unit fingers, and missed its own offset row. On the extracted layout 3 sigma of 30 samples spanned -13.89 mV to -1.59 mV (sigma 2.05 mV) against -14.42 mV to -3.02 mV (signoff run of tnr_active_ota). The loads' share of the offset falls only with their length, and longer loads raise the OTA's gain and with it the active loop's crossover. The pair is now 8 fingers of 12.5 um by 0.9 um a side, whose shorter length takes back most of the gain, and the loads are 7 and 9 units of 8 um by 5.4 um. The extracted cell then gives -12.09 mV to -5.98 mV (sigma 1.02 mV) about a designed -9.18 mV, and the active loop keeps 79 deg to 91 deg at 10 mA (loop_active by signoff sim, extracted cell). A pair twice as wide met the row too, but its drain capacitance on OAS lifted VOUT by up to 10.3 mV at the wake against 3 mV, so the pair stays at 100 um a side. Every size tried, with its runs, is in doc/active_ota_offset_attempts.rst.
+
+Planted faults behind a drawn cell
+----------------------------------
+
+Once the active pass device was drawn, the regulator simulated its extracted layout, and the two planted faults that patch its schematic (the pull-up returned to VOUT and the sense device ten times too wide) no longer reached any row. Both patches now change the layout script as well, so that the faulty cell is drawn, extracted and matched as a whole. In a copy with the pull-up fault the leakage bench read 3.999e7 nA at ff_hot, and with the wide sense device the handover bench read 170.8 mV at ss_cold (signoff sim of each bench on the faulty copy, extracted cells).
+
+Load curve started with the latch cleared
+-----------------------------------------
+
+With the active path drawn, the load curve's active staircase at ss_cold started from the operating point with the latch cleared and VOUT near 0 V, so the bench found the active regulator off and refused the run. The line curve had met the same second solution before. The load curve now also holds the latch set by an initial condition released at time 0, and its active staircase at ss_cold gives 1.03 mV/mA (curve_load by signoff sim of benches/curves.toml, drawn cells extracted).
