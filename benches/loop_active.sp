@@ -32,6 +32,11 @@ lbreak fb fbo 1e12
 cinject fbo inject 1
 vinject inject 0 dc 0 ac 1
 
+* a start near regulation for the operating point: with every cell of the active
+* path drawn, the point at ss_cold and 10 uA fails gmin and source stepping, and
+* only from this start does the transient fallback reach the regulating state
+.nodeset v(vout)=1.8
+
 .control
 op
 let reference_mv = 1000*v(xbias.vr)

@@ -297,3 +297,8 @@ Load curve started with the latch cleared
 -----------------------------------------
 
 With the active path drawn, the load curve's active staircase at ss_cold started from the operating point with the latch cleared and VOUT near 0 V, so the bench found the active regulator off and refused the run. The line curve had met the same second solution before. The load curve now also holds the latch set by an initial condition released at time 0, and its active staircase at ss_cold gives 1.03 mV/mA (curve_load by signoff sim of benches/curves.toml, drawn cells extracted).
+
+Active loop point at ss_cold with the drawn cells
+-------------------------------------------------
+
+With every cell of the active path drawn, the active loop bench's operating point at ss_cold and 10 uA failed gmin and source stepping, and ngspice's transient fallback left a state in which the loop gain never crossed 0 dB, so the row had no value (loop_active by signoff sim, drawn cells extracted). A nodeset of VOUT at 1.8 V now starts the operating point near regulation. The point at ss_cold and 10 uA still ends in the transient fallback, but in the regulating state, and gives 89.97 deg, while the other five points converge and did not move.
