@@ -395,7 +395,7 @@ After every code change the tester waits before it reads, because the output onl
 Layout
 ------
 
-The standby OTA and the divider are drawn by short Magic scripts (layout/), and every row of the electrical characteristics simulates their extracted netlists with wire capacitance. The other eight cells are simulated from their schematics.
+Seven leaf cells are drawn by short Magic scripts (layout/), and every row of the electrical characteristics simulates their extracted netlists with wire capacitance. The bias, mode and status cells are simulated from their schematics with estimated wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -407,17 +407,181 @@ The standby OTA and the divider are drawn by short Magic scripts (layout/), and 
    * - tnr_standby_ota
      - 21.7 um by 87.5 um (1,897 um^2)
      - tnr_standby_ota_layout.png
+   * - tnr_standby_pass
+     - 10.6 um by 14.1 um (149 um^2)
+     - tnr_standby_pass_layout.png
    * - tnr_divider
-     - 156.5 um by 138.8 um (21,716 um^2)
+     - 156.5 um by 140.8 um (22,044 um^2)
      - tnr_divider_layout.png
+   * - tnr_active_ota
+     - 71.3 um by 63.6 um (4,539 um^2)
+     - tnr_active_ota_layout.png
+   * - tnr_follower
+     - 25.0 um by 9.4 um (235 um^2)
+     - tnr_follower_layout.png
+   * - tnr_active_pass
+     - 59.6 um by 54.6 um (3,254 um^2)
+     - tnr_active_pass_layout.png
+   * - tnr_limit
+     - 50.1 um by 46.4 um (2,324 um^2)
+     - tnr_limit_layout.png
 
 .. image:: tnr_standby_ota_layout.png
    :alt: standby OTA layout
 
+.. image:: tnr_standby_pass_layout.png
+   :alt: standby pass device layout
+
 .. image:: tnr_divider_layout.png
    :alt: divider layout
 
-The standby OTA's input pair is eight fingers in a common-centroid pattern (ABBA over BAAB) with a dummy at each row end, and each load is two devices in series between their own dummies. The divider's 320 bottom and 144 fixed top units are interdigitated 20 to 9 in five rows, the 31 trim units sit symmetrically about the array's centre, and every row ends in a shorted dummy. Each device type sits in its own guard ring, and every port is labelled on metal in the top cell.
+.. image:: tnr_active_ota_layout.png
+   :alt: active OTA layout
+
+.. image:: tnr_follower_layout.png
+   :alt: follower layout
+
+.. image:: tnr_active_pass_layout.png
+   :alt: active pass device layout
+
+.. image:: tnr_limit_layout.png
+   :alt: current limit layout
+
+The standby OTA's input pair is eight fingers in a common-centroid pattern (ABBA over BAAB) with a dummy at each row end, and each load is two devices in series between their own dummies. The divider's 320 bottom and 144 fixed top units are interdigitated 20 to 9 in five rows, the 31 trim units sit symmetrically about the array's centre, and every row ends in a shorted dummy. The active OTA's pair is eight fingers a side in two rows (ABBAABBA over BAABBAAB) between dummies, and its mirror is 16 equal units in two rows between dummies, 7 for the diode and 9 for the output. The active pass device is two halves of 15 fingers with the sense device in the gap between them, on the same gate line. The limit's sense mirror is one row of units with the output unit at the diode's centroid, and the follower's native device is ten fingers in a substrate ring of its own. Each device type sits in its own guard ring, and every port is labelled on metal in the top cell.
+
+The pins of the nets between cells face the cells they join in the macro. The standby pass device has PGS on its south edge, to sit on the standby OTA's PGS pin. OAS leaves the active OTA on its east edge and enters the follower on its west edge and the limit on its south edge. PGA leaves the follower on its east edge and enters the active pass device on its west edge, where SNS leaves for the limit's east edge. VIN and VOUT leave both pass devices on their east edges, VIN on metal3 and VOUT on metal4.
+
+Pass device wiring
+~~~~~~~~~~~~~~~~~~
+
+The kit's generator draws each source and drain strip of a finger as metal1 0.23 um wide, which carries 0.64 mA at 90 C, so in both pass devices metal3 straps cross the fingers and pick up every strip through via1 and via2. In the active pass device four straps of each terminal cross the fingers 12.5 um apart. The VIN straps run east into a metal3 spine, and the VOUT straps rise through via3 along their length to a metal4 sheet. Each layout script computes the current of every item below from the current that the device must carry, the 45 mA ceiling of the current limit for the active pass device and the 2.2 mA with which the standby pass device charges VOUT at ff_hot (its current into a shorted VOUT there is 2.18 mA on the schematic). It prints the table when `make layout` runs and stops with an error where an item would carry more than the kit's figure at 90 C. The figures at 90 C are those of the kit's technology LEF (DCCURRENTDENSITY, average current at a junction temperature of 90 C): 2.8 mA per um of metal1 and metal2, 6.8 mA per um of metal3 and metal4, and 0.36, 0.29, 0.48 and 0.48 mA per cut of mcon, via1, via2 and via3.
+
+.. list-table:: Active pass device
+   :header-rows: 1
+   :widths: 40 16 15 15 14
+
+   * - Item
+     - Drawn
+     - At 10 mA
+     - At 45 mA
+     - Allowed
+   * - mcon on a strip fed by two fingers
+     - 139 cuts
+     - 0.667 mA
+     - 3.000 mA
+     - 50.04 mA
+   * - metal1 strip segment, longest 9.38 um
+     - 0.23 um
+     - 0.125 mA
+     - 0.562 mA
+     - 0.644 mA
+   * - via1 where a strip meets a strap
+     - 4 cuts
+     - 0.208 mA
+     - 0.938 mA
+     - 1.160 mA
+   * - metal2 pad where a strip meets a strap
+     - 0.46 um
+     - 0.208 mA
+     - 0.938 mA
+     - 1.288 mA
+   * - via2 where a strip meets a strap
+     - 3 cuts
+     - 0.208 mA
+     - 0.938 mA
+     - 1.440 mA
+   * - metal3 strap, most loaded
+     - 3.0 um
+     - 3.125 mA
+     - 14.06 mA
+     - 20.40 mA
+   * - via3 along a VOUT strap, most loaded
+     - 742 cuts
+     - 3.125 mA
+     - 14.06 mA
+     - 356.2 mA
+   * - metal3 VIN spine
+     - 7.0 um
+     - 10.0 mA
+     - 45.0 mA
+     - 47.6 mA
+   * - metal4 VOUT sheet
+     - 41.5 um
+     - 10.0 mA
+     - 45.0 mA
+     - 282.2 mA
+   * - mcon, via1 and via2 of each terminal
+     - 2224, 256 and 192 cuts
+     - 10.0 mA
+     - 45.0 mA
+     - 800.6, 74.2 and 92.2 mA
+   * - via3 of VOUT
+     - 2968 cuts
+     - 10.0 mA
+     - 45.0 mA
+     - 1425 mA
+
+.. list-table:: Standby pass device
+   :header-rows: 1
+   :widths: 40 16 15 15 14
+
+   * - Item
+     - Drawn
+     - At 50 uA
+     - At 2.2 mA
+     - Allowed
+   * - mcon on the drain strip
+     - 27 cuts
+     - 0.050 mA
+     - 2.200 mA
+     - 9.72 mA
+   * - metal1 strip segment, longest 5.0 um
+     - 0.23 um
+     - 0.013 mA
+     - 0.550 mA
+     - 0.644 mA
+   * - via1 where a strip meets a strap
+     - 5 cuts
+     - 0.025 mA
+     - 1.100 mA
+     - 1.450 mA
+   * - metal2 pad where a strip meets a strap
+     - 0.46 um
+     - 0.025 mA
+     - 1.100 mA
+     - 1.288 mA
+   * - via2 where a strip meets a strap
+     - 3 cuts
+     - 0.025 mA
+     - 1.100 mA
+     - 1.440 mA
+   * - metal3 VIN strap
+     - 1.2 um
+     - 0.050 mA
+     - 2.200 mA
+     - 8.16 mA
+   * - metal3 VOUT strap
+     - 1.2 um
+     - 0.025 mA
+     - 1.100 mA
+     - 8.16 mA
+   * - via3 along each VOUT strap
+     - 14 cuts
+     - 0.025 mA
+     - 1.100 mA
+     - 6.72 mA
+   * - metal3 VIN spine
+     - 1.5 um
+     - 0.050 mA
+     - 2.200 mA
+     - 10.2 mA
+   * - metal4 VOUT sheet
+     - 7.2 um
+     - 0.050 mA
+     - 2.200 mA
+     - 49.0 mA
+
+The tables repeat what the scripts printed for the layouts of this commit (layout/tnr_active_pass.tcl and layout/tnr_standby_pass.tcl). The wiring between the pass devices and the macro's pins is drawn with the macro, which is not drawn yet.
 
 Model
 -----
@@ -429,7 +593,7 @@ Not verified
 
 The following were not run or not checked, and no figure above covers them.
 
-- Layout of the eight cells other than the standby OTA and the divider, among them tnr_limit and tnr_status, and of the macro's top level. Their schematics carry estimated wire loads only, and signoff/pending lists them.
+- Layout of tnr_bias, tnr_mode and tnr_status, and of the macro's top level with the wires between its cells. The three schematics carry estimated wire loads only, the drawn cells are joined by the hand-written macro netlist with no wire between them, and signoff/pending lists both.
 - The process corners sf and fs, and mixed resistor and capacitor corners. The three corners tie the resistor and capacitor corners to the process corner.
 - Mismatch at the slow and fast corners for the rows that sample it at typical only (handover_trimmed and the trimmed wake rows). The trim and active-level rows sample 30 at every corner.
 - Noise in transient. ngspice devices are silent in transient, so the output noise above is an estimate from .noise at the operating point.

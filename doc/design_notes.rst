@@ -301,4 +301,4 @@ With the active path drawn, the load curve's active staircase at ss_cold started
 Active loop point at ss_cold with the drawn cells
 -------------------------------------------------
 
-With every cell of the active path drawn, the active loop bench's operating point at ss_cold and 10 uA failed gmin and source stepping, and ngspice's transient fallback left a state in which the loop gain never crossed 0 dB, so the row had no value (loop_active by signoff sim, drawn cells extracted). A nodeset of VOUT at 1.8 V now starts the operating point near regulation. The point at ss_cold and 10 uA still ends in the transient fallback, but in the regulating state, and gives 89.97 deg, while the other five points converge and did not move.
+With every cell of the active path drawn, the active loop bench's operating point at ss_cold and 10 uA failed gmin and source stepping, and ngspice's transient fallback left a state in which the loop gain never crossed 0 dB, so the row had no value (loop_active by signoff sim, drawn cells extracted). A nodeset of VOUT at 1.8 V now starts the operating point near regulation. The point at ss_cold and 10 uA still ends in the transient fallback, but in the regulating state, and gives 89.97 deg, while the other five points converge without it.

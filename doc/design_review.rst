@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed against the specification before design work, by reading and hand calculation from the kit's model cards, and a second reading of the plan added two cases. The first built circuit was then reviewed by simulation of its schematic netlists, and the changed plan once more by reading, which added the cases from power-up with STATE tied to VOUT onwards. Each case below is kept with its fix and with the bench or test that covers it.
 
-The circuit with its drawn standby OTA and divider was then reviewed by simulation at tt, ss_cold and ff_hot, which found that nothing bounds the active pass current and nothing tells the node when VOUT is valid. The plan beyond the specification that followed (a power-on latch, a current limit, PGOOD and READY) was read twice more, and a build that joined the first cuts of those parts was simulated once. Those cases stand in the second table.
+The circuit with its drawn standby OTA and divider was then reviewed by simulation at tt, ss_cold and ff_hot, which found that nothing bounds the active pass current and nothing tells the node when VOUT is valid. The plan beyond the specification that followed (a power-on latch, a current limit, PGOOD and READY) was read twice more, and a build that joined the first cuts of those parts was simulated once. The plan for drawing the remaining cells and assembling the macro was then read against its budgets, which gave the last two cases. Those cases stand in the second table.
 
 .. list-table::
    :header-rows: 1
@@ -146,4 +146,11 @@ The circuit with its drawn standby OTA and divider was then reviewed by simulati
      - moderate
      - Benches that start in active mode at full load hold the latch set at the transient's operating point and release it at time 0, every bench allows 1000 iterations at an operating point, and the limit decks place the macro with PGOOD, READY and the sense port.
      - brownout_recovery, active_iq, limit_floor, limit_ceiling, short_current, short_recovery_overshoot and limit_phase_margin.
-
+   * - The kit's generator draws each source and drain strip of a finger as metal1 0.23 um wide, which carries 0.64 mA at 90 C. Picked up only at the array's edge, a shared strip of the active pass device would carry 3.0 mA in a 45 mA short and 0.67 mA even at 10 mA, and the standby pass device's strip 2.2 mA while it charges VOUT.
+     - serious
+     - Metal3 straps cross the fingers of both pass devices and pick up every strip through via1 and via2, 12.5 um apart in the active pass device, so that no metal1 segment carries more than 0.56 mA at 45 mA. VIN leaves on a metal3 spine and VOUT on a metal4 sheet on the east edge. Each layout script computes the current of every strip segment, strap and via array from 45 mA (2.2 mA for the standby pass device), prints the table and stops with an error where the kit's figure at 90 C is exceeded.
+     - `make layout`, which fails on any entry above its figure, the current table in the datasheet, and short_current and limit_ceiling on the drawn pass device.
+   * - Leaf cells extracted alone and joined by the hand-written macro netlist leave the wires between the cells out of every row, and drawn cells lose their wire estimates. The standby phase margin is 53.0 deg at ff_hot and 50 uA against 45 deg, each 10 percent more capacitance on PGS costs 2.2 to 2.7 deg, and an OAS route of 100 um to 150 um costs the limit loop 2 to 7 deg.
+     - serious
+     - Each drawn cell has the pins of these nets on the edge that faces its partner in the macro. The standby pass device has PGS on its south edge, to abut the standby OTA's PGS pin. OAS is on the active OTA's east edge, the follower's west edge and the limit's south edge near its west end, PGA on the follower's east edge and the pass device's west edge, and SNS on the pass device's west edge and the limit's east edge. Once the macro is drawn with short wires between these edges, the regulator's configuration lists it in place of the leaf cells.
+     - standby_phase_margin, limit_phase_margin and the rows at 70 C and 2.2 V on the drawn leaf cells, which still leave out the wires between cells. The extracted macro is open in signoff/pending as layout_macro.

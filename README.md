@@ -6,7 +6,7 @@ In standby an NMOS-input five-transistor OTA drives a small pass PMOS directly a
 
 A power-on latch keeps the active regulator off after VIN comes up, whatever STATE does, until PGOOD first rises, so every power-up and every hot-plug of a charged storage capacitor charges the output through the small standby pass device alone. A current limit bounds the active pass current in a short, and two push-pull outputs in the VOUT domain tell the node when VOUT is within its window (PGOOD) and when the active regulator holds the output after STATE rises (READY).
 
-The standby OTA and the divider are drawn in Magic and simulated from their extracted netlists in every row. The other eight leaf cells, among them the current limit (tnr_limit) and the status cell (tnr_status), are simulated from their schematics with estimated wire loads until they are drawn, and signoff/pending lists them. A Verilog-A model of the standby loop and the divider, compiled by OpenVAF, takes its parameters from block runs of the extracted cells at each corner, agrees with the transistors' trimmed output, and gives the trim yield of 1,000 samples. The datasheet is doc/datasheet.rst.
+Seven leaf cells are drawn in Magic and simulated from their extracted netlists in every row: the standby OTA and its pass device, the divider, and the whole active path (the active OTA, the follower, the active pass device with its sense device, and the current limit). The bias cell (tnr_bias), the mode cell with the power-on latch (tnr_mode) and the status cell (tnr_status) are simulated from their schematics with estimated wire loads until they are drawn, and signoff/pending lists them. A Verilog-A model of the standby loop and the divider, compiled by OpenVAF, takes its parameters from block runs of the extracted cells at each corner, agrees with the transistors' trimmed output, and gives the trim yield of 1,000 samples. The datasheet is doc/datasheet.rst.
 
 ```
  VIN ─┬──────────────┬───────────────────────────┬──────────────────────┐
@@ -42,7 +42,7 @@ The node must keep its load under 50 uA until PGOOD first rises and before it lo
 
 The tables below are the specification tables that CI printed for the three configurations in signoff/, in a run of `.ci/run` on commit b60c44b in a fresh clone with an empty HOME, which took 1289 s on 8 cores. All three runs ended SIGNOFF PASS, and the five planted faults were caught. The regulator's rows include the project's own rows of the power-on latch, the current limit and the PGOOD and READY outputs, all met at every corner. signoff/pending lists only the cells that are not drawn yet. The datasheet, doc/datasheet.rst, gives the electrical characteristics of this run with the least, typical and greatest figure of each, the typical curves and the trim procedure.
 
-Every row of the regulator configuration simulates the standby OTA and the divider from their extracted layouts (capacitance only) and the other eight cells from their schematics. signoff marks such a row "met on the schematic", because some of its cells are schematics. The divider's step-error row involves the divider alone and is marked "met", since it comes from the extracted layout only. The model rows compare the Verilog-A model, whose parameters come from block runs of the extracted OTA and divider at the same corner, with the transistors.
+Every row of the regulator configuration simulates the seven drawn cells from their extracted layouts (capacitance only) and tnr_bias, tnr_mode and tnr_status from their schematics. signoff marks such a row "met on the schematic", because some of its cells are schematics. The divider's step-error row involves the divider alone and is marked "met", since it comes from the extracted layout only. The model rows compare the Verilog-A model, whose parameters come from block runs of the extracted OTA and divider at the same corner, with the transistors.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -132,8 +132,8 @@ The planted faults and what caught them in that run:
 
 | Check | Configuration or target | In CI |
 |---|---|---|
-| every row of the specification and the project's own rows, at tt, ss_cold and ff_hot, with the standby OTA and divider extracted | signoff/regulator.toml | yes |
-| DRC, LVS, extraction and one row on each drawn cell alone | signoff/tnr_standby_ota.toml, signoff/tnr_divider.toml | yes |
+| every row of the specification and the project's own rows, at tt, ss_cold and ff_hot, with the seven drawn cells extracted | signoff/regulator.toml | yes |
+| DRC, LVS, extraction and one row on each drawn cell alone | signoff/tnr_standby_ota.toml, tnr_standby_pass.toml, tnr_divider.toml, tnr_active_ota.toml, tnr_follower.toml, tnr_active_pass.toml and tnr_limit.toml | yes |
 | the Verilog-A model against the transistors, and the trim yield of 1,000 model samples | the model bench in signoff/regulator.toml | yes |
 | planted faults in the circuit and the layout | the [[fault]] entries of the configurations | yes |
 | the Tcl tests of the trim procedure, the settling wait, the model's fits and the crossing table | tests/ | yes |
@@ -151,7 +151,7 @@ The project needs these tools on the machine:
 | signoff | the sign-off command; only a run whose last line is SIGNOFF PASS is signed off |
 | ngspice | every bench |
 | xschem | netlists of the leaf schematics |
-| Magic | the layouts of the standby OTA and the divider, and their extraction |
+| Magic | the layouts of the drawn cells, and their extraction |
 | Netgen | LVS, run by signoff |
 | KLayout | DRC, run by signoff, and the layout pictures (Python with the klayout module) |
 | OpenVAF | compiles the Verilog-A model into build/model for ngspice |
@@ -164,7 +164,7 @@ signoff judges every figure against the locked limits of the specification. What
 | Command | What it does |
 |---|---|
 | `make netlists` | netlists of the xschem schematics into build/netlist |
-| `make layout` | GDS of the standby OTA and the divider into build/layout, from their Magic scripts |
+| `make layout` | GDS of the drawn cells into build/layout, from their Magic scripts, which stop where a pass device's wiring carries more than the kit allows |
 | `make model` | the Verilog-A model compiled by OpenVAF into build/model/tnr_standby.osdi |
 | `make cycle` | the main job: power-up from VIN = 0, standby, active with 10 mA, standby again, at typical, with each level printed in volts |
 | `make test-tcl` | the Tcl tests of the trim procedure, the settling wait, the model's fits and the crossing table |
@@ -180,11 +180,22 @@ signoff judges every figure against the locked limits of the specification. What
 | Cell | Size | Picture |
 |---|---|---|
 | tnr_standby_ota | 21.7 um by 87.5 um (1,897 um^2) | doc/tnr_standby_ota_layout.png |
-| tnr_divider | 156.5 um by 138.8 um (21,716 um^2) | doc/tnr_divider_layout.png |
+| tnr_standby_pass | 10.6 um by 14.1 um (149 um^2) | doc/tnr_standby_pass_layout.png |
+| tnr_divider | 156.5 um by 140.8 um (22,044 um^2) | doc/tnr_divider_layout.png |
+| tnr_active_ota | 71.3 um by 63.6 um (4,539 um^2) | doc/tnr_active_ota_layout.png |
+| tnr_follower | 25.0 um by 9.4 um (235 um^2) | doc/tnr_follower_layout.png |
+| tnr_active_pass | 59.6 um by 54.6 um (3,254 um^2) | doc/tnr_active_pass_layout.png |
+| tnr_limit | 50.1 um by 46.4 um (2,324 um^2) | doc/tnr_limit_layout.png |
 
-The sizes are those of the GDS that `make layout` writes, and the pictures were drawn from it by layout/picture.py. The standby OTA's input pair is eight fingers in a common-centroid pattern (ABBA over BAAB) with a dummy at each row end, and each load is two devices in series between their own dummies. The divider's 320 bottom and 144 fixed top units are interdigitated 20 to 9 in five rows, the 31 trim units sit symmetrically about the array's centre, and every row ends in a shorted dummy.
+The sizes are those of the GDS that `make layout` writes, and the pictures were drawn from it by layout/picture.py. Each device type sits in its own guard ring, dummies have every terminal on one net, and every port is labelled on metal in the top cell.
 
-![standby OTA](doc/tnr_standby_ota_layout.png) ![divider](doc/tnr_divider_layout.png)
+The standby OTA's input pair is eight fingers in a common-centroid pattern (ABBA over BAAB) with a dummy at each row end, and each load is two devices in series between their own dummies. The divider's 320 bottom and 144 fixed top units are interdigitated 20 to 9 in five rows, the 31 trim units sit symmetrically about the array's centre, and every row ends in a shorted dummy. The active OTA's pair is eight fingers a side in two rows (ABBAABBA over BAABBAAB) between dummies, and its mirror is 16 equal units, 7 for the diode and 9 for the output, in two rows between dummies, so that the designed 9 to 7 ratio is a count of units. The active pass device is two halves of 15 fingers with the sense device in the gap between them on the same gate line. Metal3 straps cross its fingers every 12.5 um and pick up each strip, so that no metal1 segment carries more than 0.56 mA in a 45 mA short, and its script stops where a strip, strap or via array would carry more than the kit's figure at 90 C (the datasheet gives the table). The limit's sense mirror is one row of units with the output unit at the diode's centroid, and the follower's native device is ten fingers in a substrate ring of its own.
+
+Pins face the cells they join in the macro. The standby pass device has PGS on its south edge, to sit on the standby OTA's PGS pin. OAS leaves the active OTA on its east edge and enters the follower on its west edge, and PGA leaves the follower on its east edge and enters the pass device on its west edge, where SNS leaves for the limit's east edge. VIN and VOUT leave both pass devices on their east edges on metal3 and metal4, for the macro's straps.
+
+![standby OTA](doc/tnr_standby_ota_layout.png) ![standby pass device](doc/tnr_standby_pass_layout.png) ![divider](doc/tnr_divider_layout.png)
+
+![active OTA](doc/tnr_active_ota_layout.png) ![follower](doc/tnr_follower_layout.png) ![active pass device](doc/tnr_active_pass_layout.png) ![limit](doc/tnr_limit_layout.png)
 
 ## Files
 
