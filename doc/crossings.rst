@@ -60,7 +60,7 @@ Benches
      - divider.step_error_mv
    * - tnr_mode
      - mode, powerup with STATE tied to VOUT
-     - mode.hysteresis_mv, mode.pulldown_na, powerup.error_mv
+     - mode.hysteresis_mv, mode.pulldown_na, powerup.error_mv, powerup.peak_after_ramp_ma
    * - tnr_regulator at 0.1 uA
      - wake
      - wake.rise_mv, wake.return_short_mv, wake.return_long_mv
@@ -70,7 +70,7 @@ Each figure is judged against the limit of the row of the same figure in signoff
 Running
 -------
 
-``make crossings`` runs every bench above at every crossing through ``signoff sim`` on two cores, which took about 10 minutes in its last run. It then prints a table of figure, crossing, value, limit and result, and writes build/crossings/table.txt and build/crossings/results.rst beside the runs (build/crossings/runs) and the simulator's log (build/crossings/sim.log).
+``make crossings`` runs every bench above at every crossing through ``signoff sim`` on two cores, which took about 12 minutes in its last run. It then prints a table of figure, crossing, value, limit and result, and writes build/crossings/table.txt and build/crossings/results.rst beside the runs (build/crossings/runs) and the simulator's log (build/crossings/sim.log).
 
 The crossings are the corners of benches/crossings.toml, which lies outside signoff/ so that CI does not run it. It includes no locked file, lists the same cells and netlists as signoff/regulator.toml, and names its four corners itself. Each of its rows repeats the limit of the signoff rows of the same figure. The table is refused when a limit differs, when a figure has no signoff row, or when the cells, their views or the simulator options differ from those of signoff/regulator.toml, so that the crossings never fall back to a schematic that the signoff run has replaced by its layout.
 
@@ -94,7 +94,7 @@ The table below was written by tcl/crossings.tcl from the values of the last ``m
      - Command
    * - startup.settle_us
      - slow_cold ramp=10u
-     - 36.88
+     - 36.98
      - at most 200 us
      - met
      - ``signoff sim benches/crossings.toml startup --corner slow_cold --at ramp=10u``
@@ -106,7 +106,7 @@ The table below was written by tcl/crossings.tcl from the values of the last ``m
      - ``signoff sim benches/crossings.toml startup --corner slow_cold --at ramp=10m``
    * - startup.settle_us
      - fast_hot_low ramp=10u
-     - 21.27
+     - 21.15
      - at most 200 us
      - met
      - ``signoff sim benches/crossings.toml startup --corner fast_hot_low --at ramp=10u``
@@ -118,7 +118,7 @@ The table below was written by tcl/crossings.tcl from the values of the last ``m
      - ``signoff sim benches/crossings.toml startup --corner fast_hot_low --at ramp=10m``
    * - startup.settle_us
      - slow_low_passives ramp=10u
-     - 27.46
+     - 27.54
      - at most 200 us
      - met
      - ``signoff sim benches/crossings.toml startup --corner slow_low_passives --at ramp=10u``
@@ -130,7 +130,7 @@ The table below was written by tcl/crossings.tcl from the values of the last ``m
      - ``signoff sim benches/crossings.toml startup --corner slow_low_passives --at ramp=10m``
    * - startup.settle_us
      - fast_high_passives ramp=10u
-     - 19.39
+     - 19.29
      - at most 200 us
      - met
      - ``signoff sim benches/crossings.toml startup --corner fast_high_passives --at ramp=10u``
@@ -142,145 +142,145 @@ The table below was written by tcl/crossings.tcl from the values of the last ``m
      - ``signoff sim benches/crossings.toml startup --corner fast_high_passives --at ramp=10m``
    * - loop_standby.pm_deg
      - slow_cold iload=0.1u
-     - 89.63
+     - 89.38
      - at least 45 deg
      - met
      - ``signoff sim benches/crossings.toml loop_standby --corner slow_cold --at iload=0.1u``
    * - loop_standby.pm_deg
      - slow_cold iload=50u
-     - 81.71
+     - 81.48
      - at least 45 deg
      - met
      - ``signoff sim benches/crossings.toml loop_standby --corner slow_cold --at iload=50u``
    * - loop_standby.pm_deg
      - fast_hot_low iload=0.1u
-     - 89.75
+     - 89.52
      - at least 45 deg
      - met
      - ``signoff sim benches/crossings.toml loop_standby --corner fast_hot_low --at iload=0.1u``
    * - loop_standby.pm_deg
      - fast_hot_low iload=50u
-     - 82.77
+     - 82.57
      - at least 45 deg
      - met
      - ``signoff sim benches/crossings.toml loop_standby --corner fast_hot_low --at iload=50u``
    * - loop_standby.pm_deg
      - slow_low_passives iload=0.1u
-     - 89.54
+     - 89.39
      - at least 45 deg
      - met
      - ``signoff sim benches/crossings.toml loop_standby --corner slow_low_passives --at iload=0.1u``
    * - loop_standby.pm_deg
      - slow_low_passives iload=50u
-     - 82.96
+     - 82.77
      - at least 45 deg
      - met
      - ``signoff sim benches/crossings.toml loop_standby --corner slow_low_passives --at iload=50u``
    * - loop_standby.pm_deg
      - fast_high_passives iload=0.1u
-     - 89.45
+     - 89.16
      - at least 45 deg
      - met
      - ``signoff sim benches/crossings.toml loop_standby --corner fast_high_passives --at iload=0.1u``
    * - loop_standby.pm_deg
      - fast_high_passives iload=50u
-     - 49.86
+     - 49.45
      - at least 45 deg
      - met
      - ``signoff sim benches/crossings.toml loop_standby --corner fast_high_passives --at iload=50u``
    * - regulation.error_mv
      - slow_cold
-     - 22.13
+     - 21.44
      - at most 60 mV
      - met
      - ``signoff sim benches/crossings.toml regulation --corner slow_cold``
    * - regulation.error_mv
      - fast_hot_low
-     - 28.66
+     - 29.17
      - at most 60 mV
      - met
      - ``signoff sim benches/crossings.toml regulation --corner fast_hot_low``
    * - regulation.error_mv
      - slow_low_passives
-     - 21.17
+     - 20.57
      - at most 60 mV
      - met
      - ``signoff sim benches/crossings.toml regulation --corner slow_low_passives``
    * - regulation.error_mv
      - fast_high_passives
-     - 22.48
+     - 22.34
      - at most 60 mV
      - met
      - ``signoff sim benches/crossings.toml regulation --corner fast_high_passives``
    * - loop_active.pm_deg
      - slow_cold iload=10u
-     - 90.23
+     - 89.97
      - at least 50 deg
      - met
      - ``signoff sim benches/crossings.toml loop_active --corner slow_cold --at iload=10u``
    * - loop_active.pm_deg
      - slow_cold iload=10m
-     - 97.07
+     - 90.85
      - at least 50 deg
      - met
      - ``signoff sim benches/crossings.toml loop_active --corner slow_cold --at iload=10m``
    * - loop_active.pm_deg
      - fast_hot_low iload=10u
-     - 90.16
+     - 90
      - at least 50 deg
      - met
      - ``signoff sim benches/crossings.toml loop_active --corner fast_hot_low --at iload=10u``
    * - loop_active.pm_deg
      - fast_hot_low iload=10m
-     - 95.39
+     - 93.42
      - at least 50 deg
      - met
      - ``signoff sim benches/crossings.toml loop_active --corner fast_hot_low --at iload=10m``
    * - loop_active.pm_deg
      - slow_low_passives iload=10u
-     - 90.19
+     - 89.94
      - at least 50 deg
      - met
      - ``signoff sim benches/crossings.toml loop_active --corner slow_low_passives --at iload=10u``
    * - loop_active.pm_deg
      - slow_low_passives iload=10m
-     - 96.52
+     - 91.7
      - at least 50 deg
      - met
      - ``signoff sim benches/crossings.toml loop_active --corner slow_low_passives --at iload=10m``
    * - loop_active.pm_deg
      - fast_high_passives iload=10u
-     - 90.2
+     - 90.04
      - at least 50 deg
      - met
      - ``signoff sim benches/crossings.toml loop_active --corner fast_high_passives --at iload=10u``
    * - loop_active.pm_deg
      - fast_high_passives iload=10m
-     - 95.77
+     - 74.59
      - at least 50 deg
      - met
      - ``signoff sim benches/crossings.toml loop_active --corner fast_high_passives --at iload=10m``
    * - handover.drop_mv
      - slow_cold
-     - 24.32
+     - 23.65
      - at most 50 mV
      - met
      - ``signoff sim benches/crossings.toml handover --corner slow_cold``
    * - handover.drop_mv
      - fast_hot_low
-     - 31.45
+     - 31.95
      - at most 50 mV
      - met
      - ``signoff sim benches/crossings.toml handover --corner fast_hot_low``
    * - handover.drop_mv
      - slow_low_passives
-     - 23.76
+     - 23.18
      - at most 50 mV
      - met
      - ``signoff sim benches/crossings.toml handover --corner slow_low_passives``
    * - handover.drop_mv
      - fast_high_passives
-     - 24.23
+     - 24.08
      - at most 50 mV
      - met
      - ``signoff sim benches/crossings.toml handover --corner fast_high_passives``
@@ -316,19 +316,19 @@ The table below was written by tcl/crossings.tcl from the values of the last ``m
      - ``signoff sim benches/crossings.toml mode --corner slow_cold``
    * - mode.hysteresis_mv
      - fast_hot_low
-     - 515.7
+     - 515.5
      - at least 200 mV
      - met
      - ``signoff sim benches/crossings.toml mode --corner fast_hot_low``
    * - mode.hysteresis_mv
      - slow_low_passives
-     - 401.9
+     - 402
      - at least 200 mV
      - met
      - ``signoff sim benches/crossings.toml mode --corner slow_low_passives``
    * - mode.hysteresis_mv
      - fast_high_passives
-     - 402.5
+     - 402.4
      - at least 200 mV
      - met
      - ``signoff sim benches/crossings.toml mode --corner fast_high_passives``
@@ -358,37 +358,61 @@ The table below was written by tcl/crossings.tcl from the values of the last ``m
      - ``signoff sim benches/crossings.toml mode --corner fast_high_passives``
    * - powerup.error_mv
      - slow_cold state_connection=1
-     - 11.03
+     - 11.18
      - at most 60 mV
      - met
      - ``signoff sim benches/crossings.toml powerup --corner slow_cold --at state_connection=1``
    * - powerup.error_mv
      - fast_hot_low state_connection=1
-     - 14.93
+     - 14.51
      - at most 60 mV
      - met
      - ``signoff sim benches/crossings.toml powerup --corner fast_hot_low --at state_connection=1``
    * - powerup.error_mv
      - slow_low_passives state_connection=1
-     - 10.88
+     - 10.93
      - at most 60 mV
      - met
      - ``signoff sim benches/crossings.toml powerup --corner slow_low_passives --at state_connection=1``
    * - powerup.error_mv
      - fast_high_passives state_connection=1
-     - 11.84
+     - 13.7
      - at most 60 mV
+     - met
+     - ``signoff sim benches/crossings.toml powerup --corner fast_high_passives --at state_connection=1``
+   * - powerup.peak_after_ramp_ma
+     - slow_cold state_connection=1
+     - 0.4886
+     - at most 5 mA
+     - met
+     - ``signoff sim benches/crossings.toml powerup --corner slow_cold --at state_connection=1``
+   * - powerup.peak_after_ramp_ma
+     - fast_hot_low state_connection=1
+     - 13.8
+     - at most 5 mA
+     - not met
+     - ``signoff sim benches/crossings.toml powerup --corner fast_hot_low --at state_connection=1``
+   * - powerup.peak_after_ramp_ma
+     - slow_low_passives state_connection=1
+     - 14.3
+     - at most 5 mA
+     - not met
+     - ``signoff sim benches/crossings.toml powerup --corner slow_low_passives --at state_connection=1``
+   * - powerup.peak_after_ramp_ma
+     - fast_high_passives state_connection=1
+     - 2.219
+     - at most 5 mA
      - met
      - ``signoff sim benches/crossings.toml powerup --corner fast_high_passives --at state_connection=1``
    * - wake.rise_mv
      - slow_cold
-     - 0.001
+     - 0
      - at most 3 mV
      - met
      - ``signoff sim benches/crossings.toml wake --corner slow_cold``
    * - wake.rise_mv
      - fast_hot_low
-     - 0
+     - 0.001
      - at most 3 mV
      - met
      - ``signoff sim benches/crossings.toml wake --corner fast_hot_low``
@@ -406,31 +430,31 @@ The table below was written by tcl/crossings.tcl from the values of the last ``m
      - ``signoff sim benches/crossings.toml wake --corner fast_high_passives``
    * - wake.return_short_mv
      - slow_cold
-     - 2.236
+     - 2.074
      - at most 10 mV
      - met
      - ``signoff sim benches/crossings.toml wake --corner slow_cold``
    * - wake.return_short_mv
      - fast_hot_low
-     - 2.852
+     - 2.746
      - at most 10 mV
      - met
      - ``signoff sim benches/crossings.toml wake --corner fast_hot_low``
    * - wake.return_short_mv
      - slow_low_passives
-     - 2.586
+     - 2.5
      - at most 10 mV
      - met
      - ``signoff sim benches/crossings.toml wake --corner slow_low_passives``
    * - wake.return_short_mv
      - fast_high_passives
-     - 2.852
+     - 1.65
      - at most 10 mV
      - met
      - ``signoff sim benches/crossings.toml wake --corner fast_high_passives``
    * - wake.return_long_mv
      - slow_cold
-     - 1.935
+     - 1.933
      - at most 10 mV
      - met
      - ``signoff sim benches/crossings.toml wake --corner slow_cold``
@@ -442,13 +466,13 @@ The table below was written by tcl/crossings.tcl from the values of the last ``m
      - ``signoff sim benches/crossings.toml wake --corner fast_hot_low``
    * - wake.return_long_mv
      - slow_low_passives
-     - 2.406
+     - 2.404
      - at most 10 mV
      - met
      - ``signoff sim benches/crossings.toml wake --corner slow_low_passives``
    * - wake.return_long_mv
      - fast_high_passives
-     - 2.999
+     - 3.053
      - at most 10 mV
      - met
      - ``signoff sim benches/crossings.toml wake --corner fast_high_passives``

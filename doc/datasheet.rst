@@ -168,34 +168,34 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The figures below are those of the CI run of commit b60c44b (`.ci/run` in a fresh clone with an empty HOME), which ended SIGNOFF PASS on all three configurations and wrote the values from which tcl/datasheet.tcl generates the table. Least and greatest cover the three corners (tt at 3.0 V and 27 C, ss_cold at 2.2 V and 0 C with high resistor and capacitor corners, ff_hot at 4.0 V and 70 C with low ones) and each row's own loads, supplies and mismatch samples. Typical is the worst figure at tt, and a row that does not run at tt shows "not run" there. For the untrimmed error and the OTA offset, least and greatest are the bounds at 3 sigma about the mean. The limits are those of the specification and of the project's own rows in signoff/, and every one of them is met in that run.
+The figures below are those of the CI run of commit 4d5aeb6 (`.ci/run` in a fresh clone with an empty HOME), which ended SIGNOFF PASS on all eight configurations and wrote the values from which tcl/datasheet.tcl generates the table. Least and greatest cover the three corners (tt at 3.0 V and 27 C, ss_cold at 2.2 V and 0 C with high resistor and capacitor corners, ff_hot at 4.0 V and 70 C with low ones) and each row's own loads, supplies and mismatch samples. Typical is the worst figure at tt, and a row that does not run at tt shows "not run" there. For the untrimmed error and the OTA offset, least and greatest are the bounds at 3 sigma about the mean. The limits are those of the specification and of the project's own rows in signoff/, and every one of them is met in that run.
 
 .. include:: electrical.rst
 
 Output noise
 ------------
 
-The output noise is an estimate from .noise at the operating point, because ngspice devices are silent in transient. Integrated from 10 Hz to 100 kHz at tt and code 16, it is 10.7 uV rms in standby at 0.1 uA and 65.0 uV rms in active mode at 10 mA (curve_noise bench of `make curves` on the sources of commit 1aca518, schematic with the standby OTA and divider extracted). The standby figure is 90 percent the standby OTA's flicker noise, and the active figure 72 percent the divider's thermal noise, which the high-impedance divider sized for standby current sets. Both include the bench's 10 kohm in front of VREF (0.24 uV and 4.8 uV rms) and leave out the noise of the reference itself.
+The output noise is an estimate from .noise at the operating point, because ngspice devices are silent in transient. Integrated from 10 Hz to 100 kHz at tt and code 16, it is 10.7 uV rms in standby at 0.1 uA and 66.3 uV rms in active mode at 10 mA (curve_noise bench of `make curves` on the sources of commit 4d5aeb6, seven drawn cells extracted and the bias, mode and status cells from their schematics). In the same bench on the sources of commit 1aca518, with only the standby OTA and the divider drawn, the active figure was 65.0 uV rms, the standby figure was 90 percent the standby OTA's flicker noise, and the active figure 72 percent the divider's thermal noise, which the high-impedance divider sized for standby current sets. Both include the bench's 10 kohm in front of VREF (0.24 uV and 4.8 uV rms) and leave out the noise of the reference itself.
 
 Typical curves
 --------------
 
-The curves below were drawn by doc/curves.py from the printed output of `make curves` (benches/curves.toml) on the sources of commit 1aca518, at code 16 on the schematic with the standby OTA and divider extracted. The yield histogram was drawn by the same script from the model bench's log of the CI run named above.
+The curves below were drawn by doc/curves.py from the printed output of `make curves` (benches/curves.toml) on the sources of commit 4d5aeb6, at code 16 with the seven drawn cells extracted and the bias, mode and status cells from their schematics. The yield histogram was drawn by the same script from the model bench's log of the CI run named above.
 
 .. image:: curve_load_regulation.png
    :alt: standby and active load regulation
 
-Load regulation at the three corners. The standby output moves 0.28 mV to 0.47 mV per decade of load from 0.1 uA to 50 uA, and the active output 0.87 mV to 1.11 mV per mA up to 10 mA.
+Load regulation at the three corners. The standby output moves 0.28 mV to 0.47 mV per decade of load from 0.1 uA to 50 uA, and the active output 0.76 mV to 1.03 mV per mA up to 10 mA.
 
 .. image:: curve_line_regulation.png
    :alt: line regulation
 
-Line regulation at tt, in standby at 0.1 uA and in active mode at 10 mA. The standby output moves -0.39 mV per volt of supply from 2.2 V to 4.0 V, and the active output 3.28 mV per volt.
+Line regulation at tt, in standby at 0.1 uA and in active mode at 10 mA. The standby output moves -0.39 mV per volt of supply from 2.2 V to 4.0 V, and the active output 3.13 mV per volt.
 
 .. image:: curve_limit.png
    :alt: output voltage against load through the current limit
 
-Output voltage through the current limit at the three corners, in active mode at code 16 as the load ramps from 10 mA to 60 mA in 5 ms. The output current is the regulator's own, the load less what the output capacitor gives as VOUT falls, and the dot marks the limit, where VOUT has fallen 100 mV below its level at 10 mA. At ss_cold the limit loop lets the current pass the limit for a moment as VOUT starts to fall, before it settles at about 21.5 mA.
+Output voltage through the current limit at the three corners, in active mode at code 16 as the load ramps from 10 mA to 60 mA in 5 ms. The output current is the regulator's own, the load less what the output capacitor gives as VOUT falls, and the dot marks the limit, where VOUT has fallen 100 mV below its level at 10 mA. At ss_cold the limit loop lets the current pass the limit for a moment as VOUT starts to fall, before it settles at about 22 mA.
 
 .. image:: curve_handover.png
    :alt: handover and return to standby
@@ -205,7 +205,7 @@ The handover at tt (STATE rises, the load steps from 0.1 uA to 10 mA 20 us later
 .. image:: curve_powerup.png
    :alt: power-up with STATE low and tied to VOUT
 
-Power-up from a 100 us ramp of VIN at tt, with STATE low and with STATE tied to VOUT. The power-on latch keeps the active regulator off until PGOOD first rises, so with STATE tied to VOUT the standby loop charges the output capacitor just as it does with STATE low, and the supply peak after the ramp is 1.20 mA in both. PGOOD rises about 2.5 ms after VOUT has passed its threshold, which sets the latch, and READY follows at once with STATE tied. The active output then settles 11.9 mV below 1.8 V at no load.
+Power-up from a 100 us ramp of VIN at tt, with STATE low and with STATE tied to VOUT. The power-on latch keeps the active regulator off until PGOOD first rises, so with STATE tied to VOUT the standby loop charges the output capacitor just as it does with STATE low, and the supply peak after the ramp is 1.22 mA in both. PGOOD rises about 2.5 ms after VOUT has passed its threshold, which sets the latch, and READY follows at once with STATE tied. The active output then settles 12.7 mV below 1.8 V at no load.
 
 .. image:: curve_loop_gain.png
    :alt: loop gain and phase of both loops
@@ -235,7 +235,7 @@ Worst trimmed error of each of the 1,000 model samples at tt over the verificati
 Mode control
 ------------
 
-STATE low selects the standby regulator and STATE high the active one. The input has hysteresis, and ACT and ACTB always swing from rail to rail, so that no level of STATE leaves both loops partly on. Over the three corners the rising threshold lies between 1.32 V and 1.39 V and the falling threshold between 0.92 V and 0.97 V, and the pull-down draws 14 nA to 34 nA with STATE at 1.8 V (mode bench in the CI run of commit b60c44b, schematic with the standby OTA and divider extracted). A floating STATE is held low by the pull-down, and the regulator stays in standby.
+STATE low selects the standby regulator and STATE high the active one. The input has hysteresis, and ACT and ACTB always swing from rail to rail, so that no level of STATE leaves both loops partly on. Over the three corners the rising threshold lies between 1.32 V and 1.39 V and the falling threshold between 0.92 V and 0.97 V, and the pull-down draws 14 nA to 34 nA with STATE at 1.8 V (mode bench in the CI run of commit 4d5aeb6, seven drawn cells extracted and the bias, mode and status cells from their schematics). A floating STATE is held low by the pull-down, and the regulator stays in standby.
 
 The node must follow two timing rules, because each regulator holds its own load range only.
 
@@ -266,23 +266,23 @@ After VIN comes up, the power-on latch in tnr_mode holds the active regulator of
      - ss_cold
      - ff_hot
    * - Supply current after the 100 us ramp, STATE tied to VOUT, 0.1 uA
-     - 1.20 mA
-     - 0.48 mA
-     - 2.18 mA
-   * - Output error at 40 ms, STATE tied to VOUT, 0.1 uA
-     - 11.9 mV
-     - 11.1 mV
-     - 11.9 mV
-   * - Current from a 100 uF store switched onto VIN through 10 ohm, after its first 5 us (hot_plug bench)
      - 1.22 mA
+     - 0.49 mA
+     - 2.22 mA
+   * - Output error at 40 ms, STATE tied to VOUT, 0.1 uA
+     - 12.7 mV
+     - 11.2 mV
+     - 13.6 mV
+   * - Current from a 100 uF store switched onto VIN through 10 ohm, after its first 5 us (hot_plug bench)
+     - 1.24 mA
      - 0.48 mA
-     - 2.17 mA
+     - 2.21 mA
    * - Output error 200 us after VIN returns from 1.9 V, 10 mA in active mode (brownout bench)
      - 0.004 mV
-     - 0.001 mV
-     - 0.011 mV
+     - 0.000 mV
+     - 0.010 mV
 
-The figures are from the CI run of commit b60c44b, schematic with the standby OTA and divider extracted, and the electrical characteristics give the rows with their limits.
+The figures are from the CI run of commit 4d5aeb6, seven drawn cells extracted and the bias, mode and status cells from their schematics, and the electrical characteristics give the rows with their limits.
 
 The node must draw under 50 uA until PGOOD rises, and should enable its load with PGOOD. Until then only the standby pass device feeds VOUT. It delivers the currents of the first row above with VOUT low, and near its level only what the headroom leaves. A larger load holds VOUT below the PGOOD threshold, and the regulator then stays in standby, whatever STATE does, until the load falls. The largest resistive start-up load with which PGOOD still rises within 40 ms of the ramp is given below. These loads were swept on the power-up bench by `signoff sim` on the sources of commit 82605ea at each corner's own supply and temperature, schematic with the standby OTA and divider extracted.
 
@@ -323,23 +323,23 @@ A sense PMOS of W = 1.5 um beside the pass device's 1500 um, with the same gate,
      - ss_cold
      - ff_hot
    * - Output current with VOUT 100 mV below its 10 mA level, at the corner's supply
-     - 25.4 mA
-     - 22.3 mA
-     - 31.3 mA
+     - 25.2 mA
+     - 22.1 mA
+     - 31.2 mA
    * - Supply current into a 0.5 ohm short, mean over its last 100 us
-     - 26.0 mA
-     - 22.9 mA
+     - 25.9 mA
+     - 22.5 mA
      - 31.9 mA
    * - Highest VOUT above 1.8 V after the short is removed at 10 mA
      - below 1.8 V
      - below 1.8 V
      - below 1.8 V
    * - Phase margin of the limit loop in the short (loop_limit bench)
-     - 73.7 deg
-     - 82.3 deg
+     - 71.8 deg
+     - 78.2 deg
      - 71.8 deg
 
-The floor of the limit is taken at 3.0 V on ss, where it is 21.5 mA at 0 C and 25.1 mA at 70 C, because at 2.2 V the pass device itself runs out of drive a little above 10 mA. At 2.2 V and 70 C the limit moves the 10 mA regulation and handover rows by under 0.02 mV. The figures are from the CI run of commit b60c44b, schematic with the standby OTA and divider extracted.
+The floor of the limit is taken at 3.0 V on ss, where it is 21.2 mA at 0 C and 24.8 mA at 70 C, because at 2.2 V the pass device itself runs out of drive a little above 10 mA. At 2.2 V and 70 C the limit moved the 10 mA regulation and handover rows by under 0.02 mV in the runs of the design notes (Effect of the current limit at 70 C and 2.2 V), made before the active path was drawn. The figures are from the CI run of commit 4d5aeb6, seven drawn cells extracted and the bias, mode and status cells from their schematics.
 
 PGOOD and READY
 ---------------
@@ -364,33 +364,33 @@ PGOOD is high while VOUT lies above its threshold, in either mode. A comparator 
      - 39.5 mV
    * - PGOOD delay after the comparator rises
      - 2.55 ms
-     - 3.56 ms
+     - 3.57 ms
      - 1.81 ms
    * - READY delay after STATE rises
-     - 10.4 us
-     - 12.7 us
-     - 8.4 us
+     - 10.5 us
+     - 12.8 us
+     - 8.5 us
    * - READY delay at 70 C and 2.2 V
      - not run
-     - 12.0 us
-     - 9.5 us
+     - 12.1 us
+     - 9.6 us
    * - READY fall after STATE falls
      - 0.012 us
      - 0.014 us
      - 0.011 us
    * - Handover drop with 10 mA stepped on as READY rises
-     - 22.5 mV
-     - 24.4 mV
-     - 24.0 mV
+     - 22.2 mV
+     - 23.7 mV
+     - 23.8 mV
 
-The figures are from the CI run of commit b60c44b, schematic with the standby OTA and divider extracted.
+The figures are from the CI run of commit 4d5aeb6, seven drawn cells extracted and the bias, mode and status cells from their schematics.
 
 Trim procedure
 --------------
 
 The output is trimmed once, at 27 C and 3.0 V with a 5 uA load, by the procedure in tcl/trim.tcl (trim::search). It sets code 16 and reads the output, takes the step as 3.75 mV times the reading over 1.8 V, and predicts the code that brings the output nearest to 1.8 V. It then reads the predicted code and its neighbour on the side of the residual, keeps the closer of the two and verifies it.
 
-After every code change the tester waits before it reads, because the output only sources current and a falling output is pulled down by the load and the divider alone. trim::settling_wait gives the wait for a change of N codes from two readings taken on the part with the load applied: the time constant, as the time that a one-code rise takes to cover 63 percent of its step, and the falling slew of a one-code fall. The wait is the change divided by the falling slew, plus the time constant times the logarithm of the lag behind the ramp over half a step where that lag exceeds half a step. For the largest change of 31 codes the wait is 104.7 ms to 105.5 ms over the three corners, from time constants of 47 us to 126 us and falling slews of 1.10 mV to 1.11 mV per ms at each corner's own supply and temperature. At the end of that wait both changes, 0 to 31 and 31 to 0, lie within 0.0005 mV of their settled outputs against half a step (trim_settling bench in the CI run of commit b60c44b, schematic with the standby OTA and divider extracted). A tester that waits for the change it makes, rather than for 31 codes, can take a shorter wait from the same procedure.
+After every code change the tester waits before it reads, because the output only sources current and a falling output is pulled down by the load and the divider alone. trim::settling_wait gives the wait for a change of N codes from two readings taken on the part with the load applied: the time constant, as the time that a one-code rise takes to cover 63 percent of its step, and the falling slew of a one-code fall. The wait is the change divided by the falling slew, plus the time constant times the logarithm of the lag behind the ramp over half a step where that lag exceeds half a step. For the largest change of 31 codes the wait is 104.7 ms to 105.5 ms over the three corners, from time constants of 47 us to 126 us and falling slews of 1.10 mV to 1.11 mV per ms at each corner's own supply and temperature. At the end of that wait both changes, 0 to 31 and 31 to 0, lie within 0.0005 mV of their settled outputs against half a step (trim_settling bench in the CI run of commit 4d5aeb6, seven drawn cells extracted and the bias, mode and status cells from their schematics). A tester that waits for the change it makes, rather than for 31 codes, can take a shorter wait from the same procedure.
 
 Layout
 ------
@@ -454,7 +454,7 @@ The pins of the nets between cells face the cells they join in the macro. The st
 Pass device wiring
 ~~~~~~~~~~~~~~~~~~
 
-The kit's generator draws each source and drain strip of a finger as metal1 0.23 um wide, which carries 0.64 mA at 90 C, so in both pass devices metal3 straps cross the fingers and pick up every strip through via1 and via2. In the active pass device four straps of each terminal cross the fingers 12.5 um apart. The VIN straps run east into a metal3 spine, and the VOUT straps rise through via3 along their length to a metal4 sheet. Each layout script computes the current of every item below from the current that the device must carry, the 45 mA ceiling of the current limit for the active pass device and the 2.2 mA with which the standby pass device charges VOUT at ff_hot (its current into a shorted VOUT there is 2.18 mA on the schematic). It prints the table when `make layout` runs and stops with an error where an item would carry more than the kit's figure at 90 C. The figures at 90 C are those of the kit's technology LEF (DCCURRENTDENSITY, average current at a junction temperature of 90 C): 2.8 mA per um of metal1 and metal2, 6.8 mA per um of metal3 and metal4, and 0.36, 0.29, 0.48 and 0.48 mA per cut of mcon, via1, via2 and via3.
+The kit's generator draws each source and drain strip of a finger as metal1 0.23 um wide, which carries 0.64 mA at 90 C, so in both pass devices metal3 straps cross the fingers and pick up every strip through via1 and via2. In the active pass device four straps of each terminal cross the fingers 12.5 um apart. The VIN straps run east into a metal3 spine, and the VOUT straps rise through via3 along their length to a metal4 sheet. Each layout script computes the current of every item below from the current that the device must carry, the 45 mA ceiling of the current limit for the active pass device and the 2.2 mA with which the standby pass device charges VOUT at ff_hot (into a shorted VOUT there it passes 2.18 mA, from a deck run by hand on the schematic). It prints the table when `make layout` runs and stops with an error where an item would carry more than the kit's figure at 90 C. The figures come from the DCCURRENTDENSITY entries of the kit's technology LEF for its high-density cell library, which give the average current at a junction temperature of 90 C. They allow 2.8 mA per um of metal1 and metal2, 6.8 mA per um of metal3 and metal4, and 0.36, 0.29, 0.48 and 0.48 mA per cut of mcon, via1, via2 and via3.
 
 .. list-table:: Active pass device
    :header-rows: 1
@@ -581,12 +581,12 @@ The kit's generator draws each source and drain strip of a finger as metal1 0.23
      - 2.200 mA
      - 49.0 mA
 
-The tables repeat what the scripts printed for the layouts of this commit (layout/tnr_active_pass.tcl and layout/tnr_standby_pass.tcl). The wiring between the pass devices and the macro's pins is drawn with the macro, which is not drawn yet.
+The tables repeat what layout/tnr_active_pass.tcl and layout/tnr_standby_pass.tcl print when `make layout` draws the cells. The wiring between the pass devices and the macro's pins is drawn with the macro, which is not drawn yet.
 
 Model
 -----
 
-model/tnr_standby.va is a Verilog-A model of the standby loop and the trim divider for DC trim and yield runs. The OTA is a transconductance with finite gain, an input offset, a balance level and soft output limits. The pass PMOS follows a forward and reverse interpolation from weak to strong inversion with channel-length modulation, and the divider is its segments, the closed switches in parallel with them and a ratio error on the fixed top. Each temperature dependence is a polynomial about 27 C. The model bench (benches/model.tcl) takes every parameter from block runs of the extracted OTA and divider and the pass device at the run's own corner, at 0 C, 27 C and 70 C, and the offset and ratio spreads from 30 mismatched copies of each. In the CI run of commit b60c44b the model's trimmed output lies within 0.60 mV to 0.71 mV of the transistors' over the trim bench's verification points at the transistors' code, and the model and the transistors both picked code 16 at every corner. The block runs gave a standby OTA gain of 57.7 dB to 57.9 dB, an input offset spread of 1.17 mV at one sigma and a divider ratio spread of 267 ppm at one sigma. Of the 1,000 trimmed model samples at each corner, every one lies within 10 mV, and the largest trimmed error is 2.75 mV.
+model/tnr_standby.va is a Verilog-A model of the standby loop and the trim divider for DC trim and yield runs. The OTA is a transconductance with finite gain, an input offset, a balance level and soft output limits. The pass PMOS follows a forward and reverse interpolation from weak to strong inversion with channel-length modulation, and the divider is its segments, the closed switches in parallel with them and a ratio error on the fixed top. Each temperature dependence is a polynomial about 27 C. The model bench (benches/model.tcl) takes every parameter from block runs of the extracted OTA and divider and the pass device at the run's own corner, at 0 C, 27 C and 70 C, and the offset and ratio spreads from 30 mismatched copies of each. In the CI run of commit 4d5aeb6 the model's trimmed output lies within 0.60 mV to 0.71 mV of the transistors' over the trim bench's verification points at the transistors' code, and the model and the transistors both picked code 16 at every corner. The block runs gave a standby OTA gain of 57.7 dB to 57.9 dB, an input offset spread of 1.17 mV at one sigma and a divider ratio spread of 267 ppm at one sigma. Of the 1,000 trimmed model samples at each corner, every one lies within 10 mV, and the largest trimmed error is 2.75 mV.
 
 Not verified
 ------------

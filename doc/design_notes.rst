@@ -302,3 +302,90 @@ Active loop point at ss_cold with the drawn cells
 -------------------------------------------------
 
 With every cell of the active path drawn, the active loop bench's operating point at ss_cold and 10 uA failed gmin and source stepping, and ngspice's transient fallback left a state in which the loop gain never crossed 0 dB, so the row had no value (loop_active by signoff sim, drawn cells extracted). A nodeset of VOUT at 1.8 V now starts the operating point near regulation. The point at ss_cold and 10 uA still ends in the transient fallback, but in the regulating state, and gives 89.97 deg, while the other five points converge without it.
+
+Crossing configuration behind the model
+---------------------------------------
+
+The crossing table refused to run after the active path was drawn, because the simulator section of benches/crossings.toml no longer equalled that of signoff/regulator.toml. The regulator's configuration had gained the compiled Verilog-A model with the model bench, after the crossings were last recorded, and the crossing configuration had not. It now loads the same model, which no crossing bench places, and its table is made again on the drawn cells.
+
+Power-up peak at two corner crossings
+-------------------------------------
+
+The crossing runs now also judge the power-up bench's supply peak after the ramp, with STATE tied to VOUT. It stays at 0.49 mA at slow_cold and 2.2 mA at fast_high_passives, but reaches 13.8 mA at fast_hot_low (ff, 70 C, 2.2 V, low passives) and 14.3 mA at slow_low_passives (ss, 0 C, 2.2 V, low passives), against 5 mA (make crossings on the circuits and benches of commit 4d5aeb6 with the crossing configuration that doc/crossings.rst describes, drawn cells extracted). The peak falls about 22 ms after VIN starts, when the latch sets and the active loop takes over. The schematic gives the same 13.8 mA at fast_hot_low (signoff sim of the crossing configuration with --schematic), so drawing the cells did not bring it. Both crossings pair 2.2 V with low passives, which the locked corners never do, and the cause has not been traced. The figure stands open in signoff/pending.
+
+Loop margins and rows with the active path drawn
+------------------------------------------------
+
+The three loops were run again with the seven drawn cells extracted. The schematic figures come from signoff sim of the three loop benches on commit cdf3b4f, where only the standby OTA and the divider were drawn, and the drawn figures from the CI run of commit 4d5aeb6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Phase margin, schematic against drawn
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Active loop at 10 uA
+     - 90.2 against 89.9 deg
+     - 90.2 against 90.0 deg
+     - 90.1 against 90.0 deg
+   * - Active loop at 10 mA
+     - 96.7 against 79.4 deg
+     - 96.8 against 90.8 deg
+     - 96.7 against 79.2 deg
+   * - Standby loop at 0.1 uA
+     - 89.0 against 89.0 deg
+     - 89.4 against 89.4 deg
+     - 89.2 against 89.2 deg
+   * - Standby loop at 50 uA
+     - 57.0 against 56.6 deg
+     - 81.7 against 81.5 deg
+     - 53.0 against 52.7 deg
+   * - Limit loop in a 0.5 ohm short
+     - 73.7 against 71.8 deg
+     - 82.3 against 78.2 deg
+     - 71.8 against 71.8 deg
+
+The active loop at 10 mA loses most, about 6 deg to the resized active OTA's higher gain (90.4, 96.8 and 91.1 deg on its schematic in finger form) and about 11 deg at tt and ff_hot to the OTA's extracted wiring on OAS and MIR (doc/active_ota_offset_attempts.rst). The standby loop's margin at ff_hot and 50 uA falls by only 0.4 deg, and the drawn standby pass device puts about 5 fF on PGS, as its schematic's estimate did. None of these includes the wires between the cells, which come with the macro.
+
+Against the schematic rows of the CI run of commit b60c44b, seven rows moved by more than a tenth of their margin, all still met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Row
+     - Schematic
+     - Drawn
+     - Limit
+   * - active_phase_margin, worst
+     - 90.1 deg
+     - 79.2 deg
+     - at least 50 deg
+   * - standby_psrr at tt
+     - 63.7 dB
+     - 58.4 dB
+     - at least 40 dB
+   * - handover_trimmed, worst of 30 samples
+     - 30.8 mV
+     - 28.8 mV
+     - at most 50 mV
+   * - active_level_window, lowest of 30 samples
+     - -21.6 mV
+     - -21.1 mV
+     - -25 mV to 0 mV
+   * - standby_after_short_active, worst
+     - 3.65 mV
+     - 2.08 mV
+     - at most 10 mV
+   * - wake_rise_trimmed, worst of 30 samples
+     - 0.001 mV
+     - 1.43 mV
+     - at most 3 mV
+   * - standby_after_short_active_trimmed, worst
+     - 3.37 mV
+     - 2.30 mV
+     - at most 10 mV
+
+The standby PSRR at 1 kHz read 62.0 dB with every cell of the active path drawn but the active OTA at its first sizes (psrr by signoff sim at tt), so 1.7 dB of the fall came with the drawn cells and 3.6 dB with the resized active OTA, whose input pair on FB is twice as wide and whose loads are three times as long. The trimmed wake rise was 0.001 mV at worst with the first sizes (wake_trimmed by signoff sim at tt, 30 samples), so its rise to 1.43 mV in one sample comes with the wider pair, whose width lifted the wake by 3.7 mV to 5.8 mV at 200 um a side on the schematic. The handover and return rows improved with the resized active OTA, whose offset spread on the extracted cell is half that of its first drawing (1.02 mV against 2.05 mV).

@@ -2,7 +2,7 @@
 
 The tetherless node regulator is a SKY130 hard macro that supplies 1.8 V to an energy-harvested wireless sensor node from a storage capacitor of 2.2 V to 4.0 V, over 0 C to 70 C. It is built on 5 V devices (g5v0d10v5 and the native nfet_05v0_nvt). Two regulators share the output, one trimmed feedback divider and one current reference. The node's STATE pin selects which of them regulates.
 
-In standby an NMOS-input five-transistor OTA drives a small pass PMOS directly and holds loads up to 50 uA on under 0.8 uA of quiescent current. In active mode a larger five-transistor OTA drives a wide pass PMOS through a native NMOS source follower and holds 10 mA. The idle regulator has its pass gate pulled to VIN and its OTA bias cut. The active OTA carries a designed offset, so that its level at light load lies below the standby level and a wake never lifts the output (13.0 mV to 13.6 mV below at code 16 over the three corners, wake bench in the CI run below, extracted standby OTA and divider). Its output is held at VIN until the bias cell reports that the active tail current flows. The divider is made of res_high_po units, and five binary-weighted segments shorted by pin-driven switches move the output in steps of 3.75 mV. A production trim procedure in Tcl measures the untrimmed output at 27 C and 3.0 V, picks the code and verifies it, and computes the settling wait after each code change from the loop's measured response.
+In standby an NMOS-input five-transistor OTA drives a small pass PMOS directly and holds loads up to 50 uA on under 0.8 uA of quiescent current. In active mode a larger five-transistor OTA drives a wide pass PMOS through a native NMOS source follower and holds 10 mA. The idle regulator has its pass gate pulled to VIN and its OTA bias cut. The active OTA carries a designed offset, so that its level at light load lies below the standby level and a wake never lifts the output (13.2 mV to 15.3 mV below at code 16 over the three corners, wake bench in the CI run below, seven drawn cells extracted). Its output is held at VIN until the bias cell reports that the active tail current flows. The divider is made of res_high_po units, and five binary-weighted segments shorted by pin-driven switches move the output in steps of 3.75 mV. A production trim procedure in Tcl measures the untrimmed output at 27 C and 3.0 V, picks the code and verifies it, and computes the settling wait after each code change from the loop's measured response.
 
 A power-on latch keeps the active regulator off after VIN comes up, whatever STATE does, until PGOOD first rises, so every power-up and every hot-plug of a charged storage capacitor charges the output through the small standby pass device alone. A current limit bounds the active pass current in a short, and two push-pull outputs in the VOUT domain tell the node when VOUT is within its window (PGOOD) and when the active regulator holds the output after STATE rises (READY).
 
@@ -36,79 +36,87 @@ Seven leaf cells are drawn in Magic and simulated from their extracted netlists 
 | PGOOD | logic output | 0 V or VOUT | high while VOUT is above 94.4 percent of its trimmed level, low from power-up until then |
 | READY | logic output | 0 V or VOUT | high once the active regulator holds the output after STATE rises, low in standby |
 
-The node must keep its load under 50 uA until PGOOD first rises and before it lowers STATE, and wait for READY, or 20 us, after raising STATE before it draws more. The regulator only sources current. STATE may be tied to VOUT, in which case the regulator passes from standby into active mode by itself once PGOOD has risen. STATE reads high above 1.39 V and low below 0.92 V at every corner (mode bench in the CI run below, schematic with the standby OTA and divider extracted), and its pull-down draws at most 34 nA from the driver.
+The node must keep its load under 50 uA until PGOOD first rises and before it lowers STATE, and wait for READY, or 20 us, after raising STATE before it draws more. The regulator only sources current. STATE may be tied to VOUT, in which case the regulator passes from standby into active mode by itself once PGOOD has risen. STATE reads high above 1.39 V and low below 0.92 V at every corner (mode bench in the CI run below, seven drawn cells extracted), and its pull-down draws at most 34 nA from the driver.
 
 ## Results
 
-The tables below are the specification tables that CI printed for the three configurations in signoff/, in a run of `.ci/run` on commit b60c44b in a fresh clone with an empty HOME, which took 1289 s on 8 cores. All three runs ended SIGNOFF PASS, and the five planted faults were caught. The regulator's rows include the project's own rows of the power-on latch, the current limit and the PGOOD and READY outputs, all met at every corner. signoff/pending lists only the cells that are not drawn yet. The datasheet, doc/datasheet.rst, gives the electrical characteristics of this run with the least, typical and greatest figure of each, the typical curves and the trim procedure.
+The tables below are the specification tables that CI printed for the eight configurations in signoff/, in a run of `.ci/run` on commit 4d5aeb6 in a fresh clone with an empty HOME. That run took 1644 s on 8 cores, which it shared for about 20 minutes with `make curves` and `make crossings`. All eight runs ended SIGNOFF PASS, and the five planted faults were caught. The regulator's rows include the project's own rows of the power-on latch, the current limit and the PGOOD and READY outputs, all met at every corner. signoff/pending lists only the cells that are not drawn yet and the macro. The datasheet, doc/datasheet.rst, gives the electrical characteristics of this run with the least, typical and greatest figure of each, the typical curves and the trim procedure.
 
 Every row of the regulator configuration simulates the seven drawn cells from their extracted layouts (capacitance only) and tnr_bias, tnr_mode and tnr_status from their schematics. signoff marks such a row "met on the schematic", because some of its cells are schematics. The divider's step-error row involves the divider alone and is marked "met", since it comes from the extracted layout only. The model rows compare the Verilog-A model, whose parameters come from block runs of the extracted OTA and divider at the same corner, with the transistors.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Untrimmed standby output error, 3 sigma of mismatch, 27 C, 3.0 V | at least -40, at most 40 | 7.9983 | mV | tt, 3sigma of 30 samples | -4.0407 | 7.9983 | met on the schematic |
-| Trimmed standby output error over 2.2 to 4.0 V, 0 to 70 C, 0.1 to 50 uA, each sample trimmed on itself | at most 10 | 3.1583 | mV | ss_cold sample 22 | 0.9762 | 3.1583 | met on the schematic |
-| Standby quiescent current, no load, divider included, 4.0 V, 27 C | at most 0.8 | 0.62769 | uA | tt vdd=4.0 | 0.62769 | 0.62769 | met on the schematic |
-| Active quiescent current, no load, 3.0 V, 27 C | at most 30 | 20.919 | uA | tt | 20.919 | 20.919 | met on the schematic |
-| Fall below the pre-step output when the load steps 0.1 uA to 10 mA in 1 us, 20 us after STATE rises | at most 50 | 24.331 | mV | ss_cold | 22.364 | 24.331 | met on the schematic |
-| Active loop phase margin at 10 uA and 10 mA | at least 50 | 90.122 | deg | ff_hot iload=10u | 90.122 | 96.76 | met on the schematic |
-| Off-state leakage of the active pass device into the output, 70 C, 4.0 V | at most 10 | 0.009665 | nA | ff_hot | 0.009665 | 0.009665 | met on the schematic |
-| Standby PSRR at 1 kHz | at least 40 | 63.656 | dB | tt | 63.656 | 63.656 | met on the schematic (stretch) |
-| Whole circuit, power-up and a full standby, active, standby cycle: worst untrimmed output error in regulation | at most 60 | 20.594 | mV | tt | 20.594 | 20.594 | met on the schematic |
-| Whole circuit in both modes at light and full load: worst untrimmed output error | at most 60 | 22.13 | mV | ss_cold | 20.508 | 22.13 | met on the schematic |
-| Standby loop phase margin at 0.1 uA and 50 uA | at least 45 | 53.018 | deg | ff_hot iload=50u | 53.018 | 89.39 | met on the schematic |
+| Untrimmed standby output error, 3 sigma of mismatch, 27 C, 3.0 V | at least -40, at most 40 | 8.7104 | mV | tt, 3sigma of 30 samples | -4.5358 | 8.7104 | met on the schematic |
+| Trimmed standby output error over 2.2 to 4.0 V, 0 to 70 C, 0.1 to 50 uA, each sample trimmed on itself | at most 10 | 3.216 | mV | ss_cold sample 16 | 1.0392 | 3.216 | met on the schematic |
+| Standby quiescent current, no load, divider included, 4.0 V, 27 C | at most 0.8 | 0.62784 | uA | tt vdd=4.0 | 0.62784 | 0.62784 | met on the schematic |
+| Active quiescent current, no load, 3.0 V, 27 C | at most 30 | 20.93 | uA | tt | 20.93 | 20.93 | met on the schematic |
+| Fall below the pre-step output when the load steps 0.1 uA to 10 mA in 1 us, 20 us after STATE rises | at most 50 | 23.711 | mV | ff_hot | 22.087 | 23.711 | met on the schematic |
+| Active loop phase margin at 10 uA and 10 mA | at least 50 | 79.212 | deg | ff_hot iload=10m | 79.212 | 90.845 | met on the schematic |
+| Off-state leakage of the active pass device into the output, 70 C, 4.0 V | at most 10 | 0.072975 | nA | ff_hot | 0.072975 | 0.072975 | met |
+| Standby PSRR at 1 kHz | at least 40 | 58.439 | dB | tt | 58.439 | 58.439 | met on the schematic (stretch) |
+| Whole circuit, power-up and a full standby, active, standby cycle: worst untrimmed output error in regulation | at most 60 | 20.34 | mV | tt | 20.34 | 20.34 | met on the schematic |
+| Whole circuit in both modes at light and full load: worst untrimmed output error | at most 60 | 21.765 | mV | ff_hot | 20.255 | 21.765 | met on the schematic |
+| Standby loop phase margin at 0.1 uA and 50 uA | at least 45 | 52.661 | deg | ff_hot iload=50u | 52.661 | 89.384 | met on the schematic |
 | Current reference settled within 10 percent, after the supply ramp ends, for a fast and a slow ramp | at most 200 | 36.983 | us | ss_cold ramp=10u | 0 | 36.983 | met on the schematic |
 | Verilog-A model against the transistors: trimmed standby output | at most 3 | 0.7054 | mV | ss_cold | 0.6034 | 0.7054 | met on the schematic |
-| Whole circuit in both modes at 70 C and 2.2 V, where the pass devices are weakest: worst untrimmed output error | at most 60 | 30.025 | mV | ss_cold temp=70 vdd=2.2 | 28.661 | 30.025 | met on the schematic |
-| Handover drop at 70 C and 2.2 V | at most 50 | 32.929 | mV | ss_cold temp=70 vdd=2.2 | 31.45 | 32.929 | met on the schematic |
-| Handover drop after a long unloaded active period, standby for 50 ms, then STATE high and 10 mA 20 us later | at most 50 | 24.39 | mV | ss_cold | 22.406 | 24.39 | met on the schematic |
+| Whole circuit in both modes at 70 C and 2.2 V, where the pass devices are weakest: worst untrimmed output error | at most 60 | 29.193 | mV | ss_cold temp=70 vdd=2.2 | 29.169 | 29.193 | met on the schematic |
+| Handover drop at 70 C and 2.2 V | at most 50 | 32.108 | mV | ss_cold temp=70 vdd=2.2 | 31.953 | 32.108 | met on the schematic |
+| Handover drop after a long unloaded active period, standby for 50 ms, then STATE high and 10 mA 20 us later | at most 50 | 23.761 | mV | ff_hot | 22.142 | 23.761 | met on the schematic |
 | Largest trim step of the divider away from 3.75 mV over all 32 codes, which bounds the switch-resistance residual of the trimmed budget | at most 0.5 | 0.055015 | mV | ff_hot | 0.052758 | 0.055015 | met |
-| Handover drop of 30 mismatch samples, each trimmed on itself first, so that the level difference of the two loops is in it | at most 50 | 30.8 | mV | tt sample 21 | 16.858 | 30.8 | met on the schematic |
+| Handover drop of 30 mismatch samples, each trimmed on itself first, so that the level difference of the two loops is in it | at most 50 | 28.767 | mV | tt sample 1 | 16.858 | 28.767 | met on the schematic |
 | Current reference settled within 10 percent, after a 10 s supply ramp from 0 V ends, inside the 10 ms a harvester node waits before it loads the output | at most 10 | 0 | ms | tt | 0 | 0 | met on the schematic |
 | Current reference settled within 10 percent after the supply dips to 0.5 V and recovers over 1 s, inside the 10 ms a harvester node waits before it loads the output | at most 10 | 0 | ms | tt | 0 | 0 | met on the schematic |
 | Longest time after either STATE edge that the reference current stays more than 10 percent from its settled value, code 16 at 0.1 uA | at most 20 | 0 | us | tt | 0 | 0 | met on the schematic |
-| Time after STATE falls until the standby OTA tail current stays within 10 percent of its settled value | at most 20 | 5.4547 | us | ss_cold | 2.2377 | 5.4547 | met on the schematic |
-| Time after STATE rises until the active OTA tail and the follower sink stay within 10 percent of their currents, before the load may step at 20 us | at most 20 | 11.718 | us | ss_cold | 8.3421 | 11.718 | met on the schematic |
-| Active level at 0.1 uA less the trimmed standby level at 3.0 V and 27 C, for every sample: below it and within 25 mV | at least -25, at most 0 | -21.58 | mV | tt sample 21 | -21.58 | -7.7641 | met on the schematic |
-| Gain of the standby OTA as the model takes it from its block run, between the pass-gate levels of 0.1 uA and 60 uA at 3.0 V, which load regulation needs | at least 50 | 57.715 | dB | ss_cold | 57.715 | 57.903 | met on the schematic |
+| Time after STATE falls until the standby OTA tail current stays within 10 percent of its settled value | at most 20 | 5.4728 | us | ss_cold | 2.2458 | 5.4728 | met on the schematic |
+| Time after STATE rises until the active OTA tail and the follower sink stay within 10 percent of their currents, before the load may step at 20 us | at most 20 | 11.714 | us | ss_cold | 8.3408 | 11.714 | met on the schematic |
+| Active level at 0.1 uA less the trimmed standby level at 3.0 V and 27 C, for every sample: below it and within 25 mV | at least -25, at most 0 | -21.083 | mV | ss_cold sample 1 | -21.083 | -7.4028 | met on the schematic |
+| Gain of the standby OTA as the model takes it from its block run, between the pass-gate levels of 0.1 uA and 60 uA at 3.0 V, which load regulation needs | at least 50 | 57.716 | dB | ss_cold | 57.716 | 57.904 | met on the schematic |
 | Share of 1,000 Verilog-A model samples, offsets and ratio errors drawn with a fixed seed from the block mismatch runs, each trimmed and verified like the transistors, whose trimmed error stays within 10 mV | at least 99.73 | 100 | % | tt | 100 | 100 | met on the schematic |
-| Largest code change, 0 to 31 and 31 to 0 at the 5 uA trim load, settles within half a step inside the wait that the trim procedure computes | at most 1.875 | 0.0005 | mV | tt | 0.0001 | 0.0005 | met on the schematic |
-| Rise of VOUT within 20 us of STATE rising at 0.1 uA, code 16 | at most 3 | 0.001 | mV | ss_cold | 0 | 0.001 | met on the schematic |
-| VOUT 2 ms after STATE falls, after 20 us of active mode at 0.1 uA, distance from 1.8 V, code 16 | at most 10 | 3.652 | mV | ff_hot | 2.239 | 3.652 | met on the schematic |
-| VOUT 2 ms after STATE falls, after 30 ms of active mode at 0.1 uA, distance from 1.8 V, code 16 | at most 10 | 2.8 | mV | ff_hot | 1.666 | 2.8 | met on the schematic |
-| Rise of VOUT within 20 us of STATE rising at 0.1 uA, 30 mismatch samples each trimmed on itself first | at most 3 | 0.001 | mV | tt sample 2 | 0 | 0.001 | met on the schematic |
-| VOUT 2 ms after STATE falls, after 20 us of active mode at 0.1 uA, distance from 1.8 V, 30 trimmed samples | at most 10 | 3.372 | mV | tt sample 22 | 0.077 | 3.372 | met on the schematic |
-| VOUT 2 ms after STATE falls, after 30 ms of active mode at 0.1 uA, distance from 1.8 V, 30 trimmed samples | at most 10 | 2.23 | mV | tt sample 22 | 0.025 | 2.23 | met on the schematic |
-| Output error 40 ms after VIN starts its 100 us ramp from 0 V, with STATE tied to VOUT through 1 kohm, so that the regulator passes from standby into active mode on its own | at most 60 | 11.914 | mV | ff_hot state_connection=1 | 11.052 | 11.914 | met on the schematic |
+| Largest code change, 0 to 31 and 31 to 0 at the 5 uA trim load, settles within half a step inside the wait that the trim procedure computes | at most 1.875 | 0.0005 | mV | ff_hot | 0.0003 | 0.0005 | met on the schematic |
+| Rise of VOUT within 20 us of STATE rising at 0.1 uA, code 16 | at most 3 | 0.004 | mV | ff_hot | 0 | 0.004 | met on the schematic |
+| VOUT 2 ms after STATE falls, after 20 us of active mode at 0.1 uA, distance from 1.8 V, code 16 | at most 10 | 2.081 | mV | ff_hot | 1.898 | 2.081 | met on the schematic |
+| VOUT 2 ms after STATE falls, after 30 ms of active mode at 0.1 uA, distance from 1.8 V, code 16 | at most 10 | 2.8 | mV | ff_hot | 1.649 | 2.8 | met on the schematic |
+| Rise of VOUT within 20 us of STATE rising at 0.1 uA, 30 mismatch samples each trimmed on itself first | at most 3 | 1.426 | mV | tt sample 6 | 0 | 1.426 | met on the schematic |
+| VOUT 2 ms after STATE falls, after 20 us of active mode at 0.1 uA, distance from 1.8 V, 30 trimmed samples | at most 10 | 2.295 | mV | tt sample 16 | 0.012 | 2.295 | met on the schematic |
+| VOUT 2 ms after STATE falls, after 30 ms of active mode at 0.1 uA, distance from 1.8 V, 30 trimmed samples | at most 10 | 2.081 | mV | tt sample 16 | 0.003 | 2.081 | met on the schematic |
+| Output error 40 ms after VIN starts its 100 us ramp from 0 V, with STATE tied to VOUT through 1 kohm, so that the regulator passes from standby into active mode on its own | at most 60 | 13.55 | mV | ff_hot state_connection=1 | 11.177 | 13.55 | met on the schematic |
 | Output error 40 ms after VIN starts its 100 us ramp from 0 V, with nothing on STATE, so that the pull-down holds standby | at most 60 | 2.016 | mV | ss_cold state_connection=2 | 1.632 | 2.016 | met on the schematic |
 | Output error 40 ms after VIN starts its 100 us ramp from 0 V, with STATE driven low through 1 kohm | at most 60 | 2.016 | mV | ss_cold state_connection=0 | 1.632 | 2.016 | met on the schematic |
-| Hysteresis of the STATE input, from thresholds taken on a slow sweep of STATE through 1 kohm at the corner's supply | at least 200 | 351.85 | mV | ss_cold | 351.85 | 464.44 | met on the schematic |
+| Hysteresis of the STATE input, from thresholds taken on a slow sweep of STATE through 1 kohm at the corner's supply | at least 200 | 351.86 | mV | ss_cold | 351.86 | 464.45 | met on the schematic |
 | Current of the STATE pull-down with STATE held at 1.8 V | at most 50 | 34.42 | nA | ff_hot | 13.629 | 34.42 | met on the schematic |
-| Peak supply current after the 100 us VIN ramp from 0 V, with STATE tied to VOUT through 1 kohm, so that the power-on latch keeps the active loop out of the charge | at most 5 | 2.1773 | mA | ff_hot state_connection=1 | 0.48316 | 2.1773 | met on the schematic |
-| Current from a 100 uF store charged to the corner's supply and switched onto VIN through 10 ohm in 1 us, after its first 5 us, with STATE low and tied to VOUT | at most 5 | 2.1688 | mA | ff_hot state_connection=0 | 0.4796 | 2.1688 | met on the schematic |
-| Output error 40 ms after the charged store is switched onto VIN, with STATE low and tied to VOUT | at most 60 | 12.203 | mV | ff_hot state_connection=1 | 1.652 | 12.203 | met on the schematic |
-| VOUT 200 us after VIN returns from a 100 us dip to 1.9 V in active mode at 10 mA, distance from its level before the dip | at most 10 | 0.011 | mV | ff_hot | 0.001 | 0.011 | met on the schematic |
-| Output current at which VOUT has fallen 100 mV below its 10 mA level on a slow load ramp, at 3.0 V on ss at 0 C and 70 C, where the pass device still has the drive | at least 15 | 21.525 | mA | ss_cold temp=0 vdd=3.0 | 21.525 | 25.056 | met on the schematic |
-| Output current at which VOUT has fallen 100 mV below its 10 mA level on a slow load ramp, at the fast, hot corner | at most 45 | 31.256 | mA | ff_hot | 31.256 | 31.256 | met on the schematic |
-| Supply current into a 0.5 ohm short of VOUT in active mode, mean over the last 100 us of a 200 us short | at most 45 | 31.921 | mA | ff_hot | 22.865 | 31.921 | met on the schematic |
-| Highest VOUT above 1.8 V within 2 ms after the 0.5 ohm short is removed at 10 mA | at most 50 | -20.496 | mV | tt | -22.123 | -20.496 | met on the schematic |
-| Phase margin of the current-limit loop in a 0.5 ohm short | at least 45 | 71.775 | deg | ff_hot | 71.775 | 82.285 | met on the schematic |
-| VOUT at which the PGOOD comparator rises on a slow VOUT ramp, as a percent of the output level at code 16 | at least 93, at most 96 | 94.378 | % | ss_cold | 94.378 | 94.396 | met on the schematic |
-| Rising less falling VOUT threshold of the PGOOD comparator | at least 20 | 31.106 | mV | ss_cold | 31.106 | 39.485 | met on the schematic |
-| Delay from the PGOOD comparator rising to PGOOD rising | at least 1.4 | 1.8101 | ms | ff_hot | 1.8101 | 3.5645 | met on the schematic |
-| Highest PGOOD level while VOUT is below 1.6 V during the power-up from VIN, with 10 Mohm from PGOOD to VOUT, STATE low and tied to VOUT | at most 0.3 | 0.00032752 | V | ss_cold state_connection=0 | 0.00024855 | 0.00032752 | met on the schematic |
-| Highest PGOOD level while VOUT is below 1.6 V after VIN dips to 0.5 V, with STATE tied to VOUT | at most 0.3 | 1.6003e-06 | V | ss_cold | 2.608e-07 | 1.6003e-06 | met on the schematic |
-| Lowest PGOOD level through the handover, with 10 mA stepped 20 us after STATE rises | at least 1.5 | 1.7777 | V | ss_cold | 1.7777 | 1.7792 | met on the schematic |
-| Delay from STATE rising to READY rising, code 16 at 0.1 uA | at most 20 | 12.711 | us | ss_cold | 8.4153 | 12.711 | met on the schematic |
-| Delay from STATE rising to READY rising at 70 C and 2.2 V | at most 20 | 11.993 | us | ss_cold temp=70 vdd=2.2 | 9.5159 | 11.993 | met on the schematic |
-| Delay from STATE falling to READY falling | at most 2 | 0.01411 | us | ss_cold | 0.01094 | 0.01411 | met on the schematic |
-| Handover drop with the load stepped from 0.1 uA to 10 mA in 1 us as READY rises | at most 50 | 24.388 | mV | ss_cold | 22.484 | 24.388 | met on the schematic |
-| Handover drop with the load stepped as READY rises, at 70 C and 2.2 V | at most 50 | 32.963 | mV | ss_cold temp=70 vdd=2.2 | 31.507 | 32.963 | met on the schematic |
-| Standby supply current at 4.0 V and no load at every corner, divider and PGOOD comparator included | at most 0.8 | 0.75714 | uA | ff_hot vdd=4.0 | 0.55571 | 0.75714 | met on the schematic |
-| Output error 40 ms after VIN starts its 100 us ramp from 0 V into 18 kohm (0.1 mA at 1.8 V, twice the start-up load), with STATE low and tied to VOUT | at most 60 | 14.397 | mV | ff_hot load_resistance=18000 state_connection=1 | 0.453 | 14.397 | met on the schematic |
-| PGOOD 40 ms after VIN starts its 100 us ramp from 0 V into 18 kohm, with STATE low and tied to VOUT | at least 1.5 | 1.7856 | V | ff_hot load_resistance=18000 state_connection=1 | 1.7856 | 1.8007 | met on the schematic |
+| Peak supply current after the 100 us VIN ramp from 0 V, with STATE tied to VOUT through 1 kohm, so that the power-on latch keeps the active loop out of the charge | at most 5 | 2.2191 | mA | ff_hot state_connection=1 | 0.48859 | 2.2191 | met on the schematic |
+| Current from a 100 uF store charged to the corner's supply and switched onto VIN through 10 ohm in 1 us, after its first 5 us, with STATE low and tied to VOUT | at most 5 | 2.2102 | mA | ff_hot state_connection=0 | 0.48491 | 2.2102 | met on the schematic |
+| Output error 40 ms after the charged store is switched onto VIN, with STATE low and tied to VOUT | at most 60 | 13.763 | mV | ff_hot state_connection=1 | 1.652 | 13.763 | met on the schematic |
+| VOUT 200 us after VIN returns from a 100 us dip to 1.9 V in active mode at 10 mA, distance from its level before the dip | at most 10 | 0.01 | mV | ff_hot | 0 | 0.01 | met on the schematic |
+| Output current at which VOUT has fallen 100 mV below its 10 mA level on a slow load ramp, at 3.0 V on ss at 0 C and 70 C, where the pass device still has the drive | at least 15 | 21.233 | mA | ss_cold temp=0 vdd=3.0 | 21.233 | 24.767 | met on the schematic |
+| Output current at which VOUT has fallen 100 mV below its 10 mA level on a slow load ramp, at the fast, hot corner | at most 45 | 31.239 | mA | ff_hot | 31.239 | 31.239 | met on the schematic |
+| Supply current into a 0.5 ohm short of VOUT in active mode, mean over the last 100 us of a 200 us short | at most 45 | 31.921 | mA | ff_hot | 22.519 | 31.921 | met on the schematic |
+| Highest VOUT above 1.8 V within 2 ms after the 0.5 ohm short is removed at 10 mA | at most 50 | -20.059 | mV | tt | -21.437 | -20.059 | met on the schematic |
+| Phase margin of the current-limit loop in a 0.5 ohm short | at least 45 | 71.816 | deg | ff_hot | 71.816 | 78.241 | met on the schematic |
+| VOUT at which the PGOOD comparator rises on a slow VOUT ramp, as a percent of the output level at code 16 | at least 93, at most 96 | 94.38 | % | ss_cold | 94.38 | 94.396 | met on the schematic |
+| Rising less falling VOUT threshold of the PGOOD comparator | at least 20 | 31.073 | mV | ss_cold | 31.073 | 39.452 | met on the schematic |
+| Delay from the PGOOD comparator rising to PGOOD rising | at least 1.4 | 1.8096 | ms | ff_hot | 1.8096 | 3.5651 | met on the schematic |
+| Highest PGOOD level while VOUT is below 1.6 V during the power-up from VIN, with 10 Mohm from PGOOD to VOUT, STATE low and tied to VOUT | at most 0.3 | 0.00032752 | V | ss_cold state_connection=1 | 0.00024854 | 0.00032752 | met on the schematic |
+| Highest PGOOD level while VOUT is below 1.6 V after VIN dips to 0.5 V, with STATE tied to VOUT | at most 0.3 | 1.7509e-06 | V | ss_cold | 3.0597e-07 | 1.7509e-06 | met on the schematic |
+| Lowest PGOOD level through the handover, with 10 mA stepped 20 us after STATE rises | at least 1.5 | 1.778 | V | ff_hot | 1.778 | 1.7795 | met on the schematic |
+| Delay from STATE rising to READY rising, code 16 at 0.1 uA | at most 20 | 12.829 | us | ss_cold | 8.4703 | 12.829 | met on the schematic |
+| Delay from STATE rising to READY rising at 70 C and 2.2 V | at most 20 | 12.141 | us | ss_cold temp=70 vdd=2.2 | 9.6347 | 12.141 | met on the schematic |
+| Delay from STATE falling to READY falling | at most 2 | 0.0141 | us | ss_cold | 0.01097 | 0.0141 | met on the schematic |
+| Handover drop with the load stepped from 0.1 uA to 10 mA in 1 us as READY rises | at most 50 | 23.838 | mV | ff_hot | 22.18 | 23.838 | met on the schematic |
+| Handover drop with the load stepped as READY rises, at 70 C and 2.2 V | at most 50 | 32.143 | mV | ss_cold temp=70 vdd=2.2 | 32.004 | 32.143 | met on the schematic |
+| Standby supply current at 4.0 V and no load at every corner, divider and PGOOD comparator included | at most 0.8 | 0.75729 | uA | ff_hot vdd=4.0 | 0.55586 | 0.75729 | met on the schematic |
+| Output error 40 ms after VIN starts its 100 us ramp from 0 V into 18 kohm (0.1 mA at 1.8 V, twice the start-up load), with STATE low and tied to VOUT | at most 60 | 15.548 | mV | ff_hot load_resistance=18000 state_connection=1 | 0.431 | 15.548 | met on the schematic |
+| PGOOD 40 ms after VIN starts its 100 us ramp from 0 V into 18 kohm, with STATE low and tied to VOUT | at least 1.5 | 1.7845 | V | ff_hot load_resistance=18000 state_connection=1 | 1.7845 | 1.8007 | met on the schematic |
 
-The configurations of the drawn cells judge each cell alone on its extracted layout, after zero DRC errors and an LVS match. The standby OTA's offset row runs at typical, where the mismatch samples are drawn.
+The configurations of the drawn cells judge each cell alone on its extracted layout, after zero DRC errors and an LVS match. The offset rows of the two OTAs run at typical, where the mismatch samples are drawn. The active OTA's row is centred on its designed offset, which the schematic gives with no mismatch.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Standby OTA input-referred offset, 3 sigma of mismatch, PGS 1.1 V below VIN | at least -5.7, at most 5.7 | 4.0657 | mV | tt, 3sigma of 30 samples | -2.5659 | 4.0657 | met |
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Current into VOUT at 1.8 V with PGS at the corner's 50 uA gate voltage of the schematic (1.6724 V at tt, 0.76895 V at ss_cold, 2.7865 V at ff_hot, found by signoff sim --schematic of a PGS sweep in 50 uV steps). The window of 10 percent about 50 uA holds the 0.1 mV rounding of that voltage (under 1 percent of current) and the drawn fingers simulated as two devices of 10 um instead of one of two fingers (0.4 to 0.5 percent), and fails a device of the wrong width or length, whose current moves by far more | at least 45, at most 55 | 50.269 | uA | ff_hot | 50.171 | 50.269 | met |
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -116,16 +124,28 @@ The configurations of the drawn cells judge each cell alone on its extracted lay
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Standby OTA input-referred offset, 3 sigma of mismatch, PGS 1.1 V below VIN | at least -5.7, at most 5.7 | 4.0657 | mV | tt, 3sigma of 30 samples | -2.5659 | 4.0657 | met |
+| Active OTA input-referred offset, 3 sigma of mismatch about the designed -9.18 mV, with OAS where the follower holds it at 10 uA and the tail at its tnr_bias current. The designed value is the schematic with no mismatch at tt (signoff sim signoff/tnr_active_ota.toml active_ota_offset --schematic, -8.25 mV at ss_cold and -9.98 mV at ff_hot). | at least -14.88, at most -3.48 | -5.981 | mV | tt, 3sigma of 30 samples | -12.085 | -5.981 | met |
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Follower pole, PGA over OAS at -3 dB, the active pass gate as its load, the pass device at 100 uA into 1.8 V | at least 1 | 10.779 | MHz | ss_cold | 10.779 | 13.254 | met |
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Pass over sense drain current at 10 mA into VOUT at 1.8 V, SNS held at 1.8 V as tnr_limit holds it, design 1000 | at least 800, at most 1200 | 874.78 |  | ff_hot | 874.78 | 986.54 | met |
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Limit current into OAS at twice the trip sense current, OAS held at its level in a short; it must exceed the active OTA's tail from tnr_bias (3.4 uA to 5.2 uA over the corners, 6 uA in the budget), which pulls OAS down in a short | at least 6 | 698.05 | uA | ff_hot | 698.05 | 1120 | met |
 
 The planted faults and what caught them in that run:
 
 | Fault | Patch | Caught by |
 |---|---|---|
-| active pass pull-up returned to VOUT | tests/faults/pass_pullup_to_vout.patch | pass_leakage, 3.96e7 nA at ff_hot |
+| active pass pull-up returned to VOUT, in its schematic and its layout | tests/faults/pass_pullup_to_vout.patch | pass_leakage, 3.999e7 nA at ff_hot |
 | standby OTA tail mirror ten times too wide | tests/faults/standby_tail_ratio.patch | standby_iq, 3.50 uA at tt and 4.0 V |
 | the same slip, on the model's gain parameter | tests/faults/standby_tail_ratio.patch | standby_ota_gain, 39.8 dB at ff_hot (39.8 dB to 45.3 dB at the three corners) |
-| sense device ten times too wide | tests/faults/sense_ten_times_wide.patch | handover_drop, 170 mV at ss_cold (150 mV to 170 mV at the three corners) |
+| sense device ten times too wide, in its schematic and its layout | tests/faults/sense_ten_times_wide.patch | handover_drop, 171 mV at ss_cold (150 mV to 171 mV at the three corners) |
 | a trim switch drain joined to the wrong segment node | tests/faults/trim_switch_drain.patch | LVS of the divider |
 
 ## Verification
