@@ -40,7 +40,7 @@ The node must keep its load under 50 uA until PGOOD first rises and before it lo
 
 ## Results
 
-The tables below are the specification tables that CI printed for the eight configurations in signoff/, in a run of `.ci/run` on commit 4d5aeb6 in a fresh clone with an empty HOME. That run took 1644 s on 8 cores, which it shared for about 20 minutes with `make curves` and `make crossings`. All eight runs ended SIGNOFF PASS, and the five planted faults were caught. The regulator's rows include the project's own rows of the power-on latch, the current limit and the PGOOD and READY outputs, all met at every corner. signoff/pending lists only the cells that are not drawn yet and the macro. The datasheet, doc/datasheet.rst, gives the electrical characteristics of this run with the least, typical and greatest figure of each, the typical curves and the trim procedure.
+The tables below are the specification tables that CI printed for the eight configurations in signoff/, in a run of `.ci/run` on commit 4d5aeb6 in a fresh clone with an empty HOME. That run took 1644 s on 8 cores, which it shared for about 20 minutes with `make curves` and `make crossings`. All eight runs ended SIGNOFF PASS, and the five planted faults were caught. The regulator's rows include the project's own rows of the power-on latch, the current limit and the PGOOD and READY outputs, all met at every corner. signoff/pending lists the cells that are not drawn yet, the macro, and the power-up peak that the corner crossings found above its row's limit at two crossings outside the locked corners (doc/crossings.rst). The datasheet, doc/datasheet.rst, gives the electrical characteristics of this run with the least, typical and greatest figure of each, the typical curves and the trim procedure.
 
 Every row of the regulator configuration simulates the seven drawn cells from their extracted layouts (capacitance only) and tnr_bias, tnr_mode and tnr_status from their schematics. signoff marks such a row "met on the schematic", because some of its cells are schematics. The divider's step-error row involves the divider alone and is marked "met", since it comes from the extracted layout only. The model rows compare the Verilog-A model, whose parameters come from block runs of the extracted OTA and divider at the same corner, with the transistors.
 
