@@ -2,55 +2,14 @@ set output build/layout/tnr_standby_pass.gds
 if {[info exists ::env(LAYOUT_GDS)]} {set output $::env(LAYOUT_GDS)}
 # an earlier layout must not survive a stop on the current table
 file delete -force $output
-
-# current limits at 90 C, from the kit's technology LEF (sky130_fd_sc_hd__nom.tlef,
-# DCCURRENTDENSITY AVERAGE, Iavg_max at Tj = 90 C), in mA per um of width or mA per cut
-set allowed(metal1) 2.8
-set allowed(metal2) 2.8
-set allowed(metal3) 6.8
-set allowed(metal4) 6.8
-set allowed(mcon) 0.36
-set allowed(via1) 0.29
-set allowed(via2) 0.48
-set allowed(via3) 0.48
+source [file join [file dirname [info script]] .. tcl layout.tcl]
+source [file join [file dirname [info script]] .. tcl current_table.tcl]
 
 # the largest current is the 2.2 mA that charges VOUT at ff_hot before PGOOD rises
 # a short of VOUT at ff_hot with PGS at 0 V and VIN at 4.0 V draws less, 2.18 mA on the schematic
 # (signoff sim --schematic of a probe deck on tnr_standby_pass), so 2.2 mA sizes the wiring
 set limit 2.2
 set design 0.05
-
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-# Magic cuts a contact area into squares: border, cut and spacing of each via layer in its cifoutput
-set cutrule(mcon) {0.0 0.17 0.19}
-set cutrule(via1) {0.055 0.15 0.17}
-set cutrule(via2) {0.04 0.2 0.2}
-set cutrule(via3) {0.06 0.2 0.2}
-proc cuts_along {type length} {
-    lassign $::cutrule($type) border cut space
-    return [expr {int(floor(($length - 2 * $border + $space) / ($cut + $space) + 1e-6))}]
-}
-proc area_for {type count} {
-    lassign $::cutrule($type) border cut space
-    return [expr {$count * $cut + ($count - 1) * $space + 2 * $border}]
-}
-
-# the table of what is drawn, and a stop wherever it carries less than the kit allows
-set table {}
-proc carry {what layer size unit current_limit} {
-    global allowed limit design
-    set capacity [expr {$size * $allowed($layer)}]
-    set current_design [expr {$current_limit * $design / $limit}]
-    lappend ::table [format "%-44s %-7s %8.2f %-4s %8.3f mA %8.3f mA %8.3f mA" \
-        $what $layer $size $unit $current_design $current_limit $capacity]
-    if {$current_limit > $capacity} {
-        error "$what carries [format %.3f $current_limit] mA at $limit mA, more than the [format %.3f $capacity] mA that $layer allows at 90 C"
-    }
-}
 
 # a device cell made once by the kit's generator, then placed by its origin
 proc device {name kind args} {
@@ -60,49 +19,6 @@ proc device {name kind args} {
     select cell $name
     delete
     return $cell
-}
-
-proc place {cell name orientation x y} {
-    box 0 0 0 0
-    getcell $cell $orientation child 0 0 parent ${x}um ${y}um
-    identify $name
-}
-
-proc ring {x1 y1 x2 y2 diffusion contact} {
-    set w 0.45
-    set c 0.14
-    foreach {a b c2 d} [list \
-            [expr {$x1 - $w}] [expr {$y1 - $w}] [expr {$x2 + $w}] $y1 \
-            [expr {$x1 - $w}] $y2 [expr {$x2 + $w}] [expr {$y2 + $w}] \
-            [expr {$x1 - $w}] $y1 $x1 $y2 \
-            $x2 $y1 [expr {$x2 + $w}] $y2] {
-        foreach layer [list $diffusion locali metal1] {rect $layer $a $b $c2 $d}
-    }
-    foreach {a b c2 d} [list \
-            [expr {$x1 - $w + $c}] [expr {$y1 - $w + $c}] [expr {$x2 + $w - $c}] [expr {$y1 - $c}] \
-            [expr {$x1 - $w + $c}] [expr {$y2 + $c}] [expr {$x2 + $w - $c}] [expr {$y2 + $w - $c}] \
-            [expr {$x1 - $w + $c}] [expr {$y1 - $w + $c}] [expr {$x1 - $c}] [expr {$y2 + $w - $c}] \
-            [expr {$x2 + $c}] [expr {$y1 - $w + $c}] [expr {$x2 + $w - $c}] [expr {$y2 + $w - $c}]] {
-        rect $contact $a $b $c2 $d
-        rect viali $a $b $c2 $d
-    }
-}
-
-proc via {types x y {size 0.4}} {
-    set h [expr {$size / 2.0}]
-    set pads {via1 {metal1 0.06 0 metal2 0.06 0} via2 {metal2 0.09 0 metal3 0.05 0.05}}
-    foreach type $types {
-        foreach {layer dx dy} [dict get $pads $type] {
-            rect $layer [expr {$x - $h - $dx}] [expr {$y - $h - $dy}] [expr {$x + $h + $dx}] [expr {$y + $h + $dy}]
-        }
-        rect $type [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    }
-}
-
-proc pin {name layer x1 y1 x2 y2 index} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    port make $index
 }
 
 load tnr_standby_pass
@@ -137,23 +53,6 @@ carry "mcon on the strip fed by two fingers" mcon $mcon_count cuts [expr {2 * $f
 
 # metal1 strips of the generator (0.23 um at 2.8 mA/um), each picked up at its straps
 # a segment between two pickups feeds each from its middle, a segment at a strip end feeds one
-proc pickups {ys top} {
-    set ys [lsort -real $ys]
-    set bounds [list 0.0]
-    for {set i 0} {$i < [llength $ys] - 1} {incr i} {
-        lappend bounds [expr {([lindex $ys $i] + [lindex $ys [expr {$i + 1}]]) / 2.0}]
-    }
-    lappend bounds $top
-    set longest [expr {max([lindex $ys 0], $top - [lindex $ys end])}]
-    for {set i 0} {$i < [llength $ys] - 1} {incr i} {
-        set longest [expr {max($longest, ([lindex $ys [expr {$i + 1}]] - [lindex $ys $i]) / 2.0)}]
-    }
-    set shares {}
-    for {set i 0} {$i < [llength $ys]} {incr i} {
-        lappend shares [expr {[lindex $bounds [expr {$i + 1}]] - [lindex $bounds $i]}]
-    }
-    return [list $longest $shares]
-}
 # at each pickup a via1 column (0.29 mA a cut), a metal2 pad (2.8 mA/um) and a via2 column (0.48 mA a cut)
 set h1 [expr {[area_for via1 $via1_count] / 2.0}]
 set h2 [expr {[area_for via2 $via2_count] / 2.0}]
@@ -272,13 +171,4 @@ foreach line $table {puts $line}
 
 select top cell
 puts [format "cell size: %.2f um by %.2f um" [expr {[box width] * 0.005}] [expr {[box height] * 0.005}]]
-drc check
-drc catchup
-set errors [drc list count total]
-puts "drc errors: $errors"
-if {$errors > 0} {
-    foreach {why boxes} [drc listall why] {puts "  $why: [llength $boxes]"}
-}
-file mkdir [file dirname $output]
-gds write $output
-quit -noprompt
+write_checked $output

@@ -226,7 +226,7 @@ Pins face the cells they join in the macro. The standby pass device has PGS on i
 | layout/ | the Magic scripts of the drawn cells and the picture script |
 | model/tnr_standby.va | the Verilog-A model of the standby loop and the trim divider |
 | benches/ | ngspice benches, one for each row, the command benches (trim, settling, model) and the crossing and curve configurations |
-| tcl/ | the production trim procedure with its settling wait, the model's fits, the crossing table and the datasheet table |
+| tcl/ | the production trim procedure with its settling wait, the model's fits, the crossing table, the datasheet table, the drawing procedures that the layout scripts share and the pass devices' current table |
 | tests/ | the Tcl tests, their cases and the planted faults |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | doc/ | the datasheet with its curves (doc/curves.py) and its generated table (doc/electrical.rst), the design review table, the design notes, the crossing results and the layout pictures |
