@@ -1,7 +1,9 @@
 active pass sense ratio at 10 mA, both drains held at 1.8 V
 
-vsupply vin 0 {vdd}
-vact act 0 {vdd}
+vsupply supply 0 {vdd}
+rsupply supply vin 0.2
+vact act_drive 0 {vdd}
+ract act_drive act 1k
 vgate pga 0 0
 vhold vout 0 1.8
 * tnr_limit's cascode holds SNS at VOUT within a few millivolts at 10 mA

@@ -1,7 +1,8 @@
 active follower pole with the pass gate as its load
 
 * supply and enable
-vsupply vin 0 {vdd}
+vsupply supply 0 {vdd}
+rsupply supply vin 0.2
 ract vin act 1k
 
 * bias stand-in, the active branch of tnr_bias into copies of its mirror diode and its follower and bleed sinks

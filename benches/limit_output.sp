@@ -1,8 +1,9 @@
 current limit output into OAS at twice its trip
 
 * supply, enable and the output in a 0.5 ohm short
-vsupply vin 0 {vdd}
-vactb actb 0 0
+vsupply supply 0 {vdd}
+rsupply supply vin 0.2
+ractb actb 0 1k
 vout vout 0 15m
 
 * bias stand-in, the active branch of tnr_bias into copies of its mirror diode and its limit sinks

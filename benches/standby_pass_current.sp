@@ -1,7 +1,9 @@
 standby pass current at the corner's 50 uA gate voltage, VOUT held at 1.8 V
 
-vsupply vin 0 {vdd}
-vactb actb 0 {vdd}
+vsupply supply 0 {vdd}
+rsupply supply vin 0.2
+vactb actb_drive 0 {vdd}
+ractb actb_drive actb 1k
 vgate pgs 0 {vgate}
 vhold vout 0 1.8
 
