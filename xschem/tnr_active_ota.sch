@@ -84,8 +84,8 @@ N 0 60 160 60 {lab=VSS}
 N -700 250 -160 250 {lab=VSS}
 N -160 250 160 250 {lab=VSS}
 N 160 250 240 250 {lab=VSS}
-N 240 250 760 250 {lab=VSS}
-N 760 250 860 250 {lab=VSS}
+N 240 250 720 250 {lab=VSS}
+N 720 250 860 250 {lab=VSS}
 T {output preset, holds OAS at VIN in standby and
 through the wake, small so it adds little to OAS} 480 -540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 580 -350 0 1 {name=M6 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -95,14 +95,14 @@ N 540 -350 540 -450 {lab=VIN}
 N 560 -320 560 -250 {lab=OAS}
 N 600 -350 700 -350 {lab=PRESET}
 N 700 -350 700 -200 {lab=PRESET}
-N 700 -200 760 -200 {lab=PRESET}
-N 760 -200 900 -200 {lab=PRESET}
+N 700 -200 720 -200 {lab=PRESET}
+N 720 -200 900 -200 {lab=PRESET}
 C {lab_wire.sym} 830 -200 0 0 {name=l3 lab=PRESET}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 760 -150 0 0 {name=C4 W=15 L=15 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 -150 0 0 {name=C4 W=15 L=15 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 T {0.45 pF with the
 transmission resistor} 600 -60 0 0 0.2 0.2 {}
-N 760 -200 760 -180 {lab=PRESET}
-N 760 -120 760 250 {lab=VSS}
+N 720 -200 720 -180 {lab=PRESET}
+N 720 -120 720 250 {lab=VSS}
 T {preset release, READY rises once the active bias
 line carries its current, and two long devices on
 each side with C4 hold OAS at VIN about 1 us more,
