@@ -168,7 +168,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The figures below are those of the CI run of commit 4d5aeb6 (`.ci/run` in a fresh clone with an empty HOME), which ended SIGNOFF PASS on all eight configurations and wrote the values from which tcl/datasheet.tcl generates the table. Least and greatest cover the three corners (tt at 3.0 V and 27 C, ss_cold at 2.2 V and 0 C with high resistor and capacitor corners, ff_hot at 4.0 V and 70 C with low ones) and each row's own loads, supplies and mismatch samples. Typical is the worst figure at tt, and a row that does not run at tt shows "not run" there. For the untrimmed error and the OTA offset, least and greatest are the bounds at 3 sigma about the mean. The limits are those of the specification and of the project's own rows in signoff/, and every one of them is met in that run.
+The figures below are those of the CI run of commit 1149c41 (`.ci/run` in a fresh clone with an empty HOME), which ended SIGNOFF PASS on all eight configurations and wrote the values from which tcl/datasheet.tcl generates the table. Least and greatest cover the three corners (tt at 3.0 V and 27 C, ss_cold at 2.2 V and 0 C with high resistor and capacitor corners, ff_hot at 4.0 V and 70 C with low ones) and each row's own loads, supplies and mismatch samples. Typical is the worst figure at tt, and a row that does not run at tt shows "not run" there. For the untrimmed error and the OTA offset, least and greatest are the bounds at 3 sigma about the mean. The limits are those of the specification and of the project's own rows in signoff/, and every one of them is met in that run.
 
 .. include:: electrical.rst
 
@@ -235,7 +235,7 @@ Worst trimmed error of each of the 1,000 model samples at tt over the verificati
 Mode control
 ------------
 
-STATE low selects the standby regulator and STATE high the active one. The input has hysteresis, and ACT and ACTB always swing from rail to rail, so that no level of STATE leaves both loops partly on. Over the three corners the rising threshold lies between 1.32 V and 1.39 V and the falling threshold between 0.92 V and 0.97 V, and the pull-down draws 14 nA to 34 nA with STATE at 1.8 V (mode bench in the CI run of commit 4d5aeb6, seven drawn cells extracted and the bias, mode and status cells from their schematics). A floating STATE is held low by the pull-down, and the regulator stays in standby.
+STATE low selects the standby regulator and STATE high the active one. The input has hysteresis, and ACT and ACTB always swing from rail to rail, so that no level of STATE leaves both loops partly on. Over the three corners the rising threshold lies between 1.32 V and 1.39 V and the falling threshold between 0.92 V and 0.97 V, and the pull-down draws 14 nA to 34 nA with STATE at 1.8 V (mode bench in the CI run of commit 1149c41, seven drawn cells extracted and the bias, mode and status cells from their schematics). A floating STATE is held low by the pull-down, and the regulator stays in standby.
 
 The node must follow two timing rules, because each regulator holds its own load range only.
 
@@ -282,7 +282,7 @@ After VIN comes up, the power-on latch in tnr_mode holds the active regulator of
      - 0.000 mV
      - 0.010 mV
 
-The figures are from the CI run of commit 4d5aeb6, seven drawn cells extracted and the bias, mode and status cells from their schematics, and the electrical characteristics give the rows with their limits.
+The figures are from the CI run of commit 1149c41, seven drawn cells extracted and the bias, mode and status cells from their schematics, and the electrical characteristics give the rows with their limits.
 
 The node must draw under 50 uA until PGOOD rises, and should enable its load with PGOOD. Until then only the standby pass device feeds VOUT. It delivers the currents of the first row above with VOUT low, and near its level only what the headroom leaves. A larger load holds VOUT below the PGOOD threshold, and the regulator then stays in standby, whatever STATE does, until the load falls. The largest resistive start-up load with which PGOOD still rises within 40 ms of the ramp is given below. These loads were swept on the power-up bench by `signoff sim` on the sources of commit 82605ea at each corner's own supply and temperature, schematic with the standby OTA and divider extracted.
 
@@ -339,7 +339,7 @@ A sense PMOS of W = 1.5 um beside the pass device's 1500 um, with the same gate,
      - 78.2 deg
      - 71.8 deg
 
-The floor of the limit is taken at 3.0 V on ss, where it is 21.2 mA at 0 C and 24.8 mA at 70 C, because at 2.2 V the pass device itself runs out of drive a little above 10 mA. At 2.2 V and 70 C the limit moved the 10 mA regulation and handover rows by under 0.02 mV in the runs of the design notes (Effect of the current limit at 70 C and 2.2 V), made before the active path was drawn. The figures are from the CI run of commit 4d5aeb6, seven drawn cells extracted and the bias, mode and status cells from their schematics.
+The floor of the limit is taken at 3.0 V on ss, where it is 21.2 mA at 0 C and 24.8 mA at 70 C, because at 2.2 V the pass device itself runs out of drive a little above 10 mA. At 2.2 V and 70 C the limit moved the 10 mA regulation and handover rows by under 0.02 mV in the runs of the design notes (Effect of the current limit at 70 C and 2.2 V), made before the active path was drawn. The figures are from the CI run of commit 1149c41, seven drawn cells extracted and the bias, mode and status cells from their schematics.
 
 PGOOD and READY
 ---------------
@@ -383,14 +383,14 @@ PGOOD is high while VOUT lies above its threshold, in either mode. A comparator 
      - 23.7 mV
      - 23.8 mV
 
-The figures are from the CI run of commit 4d5aeb6, seven drawn cells extracted and the bias, mode and status cells from their schematics.
+The figures are from the CI run of commit 1149c41, seven drawn cells extracted and the bias, mode and status cells from their schematics.
 
 Trim procedure
 --------------
 
 The output is trimmed once, at 27 C and 3.0 V with a 5 uA load, by the procedure in tcl/trim.tcl (trim::search). It sets code 16 and reads the output, takes the step as 3.75 mV times the reading over 1.8 V, and predicts the code that brings the output nearest to 1.8 V. It then reads the predicted code and its neighbour on the side of the residual, keeps the closer of the two and verifies it.
 
-After every code change the tester waits before it reads, because the output only sources current and a falling output is pulled down by the load and the divider alone. trim::settling_wait gives the wait for a change of N codes from two readings taken on the part with the load applied: the time constant, as the time that a one-code rise takes to cover 63 percent of its step, and the falling slew of a one-code fall. The wait is the change divided by the falling slew, plus the time constant times the logarithm of the lag behind the ramp over half a step where that lag exceeds half a step. For the largest change of 31 codes the wait is 104.7 ms to 105.5 ms over the three corners, from time constants of 47 us to 126 us and falling slews of 1.10 mV to 1.11 mV per ms at each corner's own supply and temperature. At the end of that wait both changes, 0 to 31 and 31 to 0, lie within 0.0005 mV of their settled outputs against half a step (trim_settling bench in the CI run of commit 4d5aeb6, seven drawn cells extracted and the bias, mode and status cells from their schematics). A tester that waits for the change it makes, rather than for 31 codes, can take a shorter wait from the same procedure.
+After every code change the tester waits before it reads, because the output only sources current and a falling output is pulled down by the load and the divider alone. trim::settling_wait gives the wait for a change of N codes from two readings taken on the part with the load applied: the time constant, as the time that a one-code rise takes to cover 63 percent of its step, and the falling slew of a one-code fall. The wait is the change divided by the falling slew, plus the time constant times the logarithm of the lag behind the ramp over half a step where that lag exceeds half a step. For the largest change of 31 codes the wait is 104.7 ms to 105.5 ms over the three corners, from time constants of 47 us to 126 us and falling slews of 1.10 mV to 1.11 mV per ms at each corner's own supply and temperature. At the end of that wait both changes, 0 to 31 and 31 to 0, lie within 0.0005 mV of their settled outputs against half a step (trim_settling bench in the CI run of commit 1149c41, seven drawn cells extracted and the bias, mode and status cells from their schematics). A tester that waits for the change it makes, rather than for 31 codes, can take a shorter wait from the same procedure.
 
 Layout
 ------
@@ -586,7 +586,7 @@ The tables repeat what layout/tnr_active_pass.tcl and layout/tnr_standby_pass.tc
 Model
 -----
 
-model/tnr_standby.va is a Verilog-A model of the standby loop and the trim divider for DC trim and yield runs. The OTA is a transconductance with finite gain, an input offset, a balance level and soft output limits. The pass PMOS follows a forward and reverse interpolation from weak to strong inversion with channel-length modulation, and the divider is its segments, the closed switches in parallel with them and a ratio error on the fixed top. Each temperature dependence is a polynomial about 27 C. The model bench (benches/model.tcl) takes every parameter from block runs of the extracted OTA and divider and the pass device at the run's own corner, at 0 C, 27 C and 70 C, and the offset and ratio spreads from 30 mismatched copies of each. In the CI run of commit 4d5aeb6 the model's trimmed output lies within 0.60 mV to 0.71 mV of the transistors' over the trim bench's verification points at the transistors' code, and the model and the transistors both picked code 16 at every corner. The block runs gave a standby OTA gain of 57.7 dB to 57.9 dB, an input offset spread of 1.17 mV at one sigma and a divider ratio spread of 267 ppm at one sigma. Of the 1,000 trimmed model samples at each corner, every one lies within 10 mV, and the largest trimmed error is 2.75 mV.
+model/tnr_standby.va is a Verilog-A model of the standby loop and the trim divider for DC trim and yield runs. The OTA is a transconductance with finite gain, an input offset, a balance level and soft output limits. The pass PMOS follows a forward and reverse interpolation from weak to strong inversion with channel-length modulation, and the divider is its segments, the closed switches in parallel with them and a ratio error on the fixed top. Each temperature dependence is a polynomial about 27 C. The model bench (benches/model.tcl) takes every parameter from block runs of the extracted OTA and divider and the pass device at the run's own corner, at 0 C, 27 C and 70 C, and the offset and ratio spreads from 30 mismatched copies of each. In the CI run of commit 1149c41 the model's trimmed output lies within 0.60 mV to 0.71 mV of the transistors' over the trim bench's verification points at the transistors' code, and the model and the transistors both picked code 16 at every corner. The block runs gave a standby OTA gain of 57.7 dB to 57.9 dB, an input offset spread of 1.17 mV at one sigma and a divider ratio spread of 267 ppm at one sigma. Of the 1,000 trimmed model samples at each corner, every one lies within 10 mV, and the largest trimmed error is 2.75 mV.
 
 Not verified
 ------------

@@ -40,7 +40,7 @@ The node must keep its load under 50 uA until PGOOD first rises and before it lo
 
 ## Results
 
-The tables below are the specification tables that CI printed for the eight configurations in signoff/, in a run of `.ci/run` on commit 4d5aeb6 in a fresh clone with an empty HOME. That run took 1644 s on 8 cores, which it shared for about 20 minutes with `make curves` and `make crossings`. All eight runs ended SIGNOFF PASS, and the five planted faults were caught. The regulator's rows include the project's own rows of the power-on latch, the current limit and the PGOOD and READY outputs, all met at every corner. signoff/pending lists the cells that are not drawn yet, the macro, and the power-up peak that the corner crossings found above its row's limit at two crossings outside the locked corners (doc/crossings.rst). The datasheet, doc/datasheet.rst, gives the electrical characteristics of this run with the least, typical and greatest figure of each, the typical curves and the trim procedure.
+The tables below are the specification tables that CI printed for the eight configurations in signoff/, in a run of `.ci/run` on commit 1149c41 in a fresh clone with an empty HOME, which took 1360 s on 8 cores. All eight runs ended SIGNOFF PASS, and the five planted faults were caught. The regulator's rows include the project's own rows of the power-on latch, the current limit and the PGOOD and READY outputs, all met at every corner. signoff/pending lists the cells that are not drawn yet, the macro, and the power-up peak that the corner crossings found above its row's limit at two crossings outside the locked corners (doc/crossings.rst). The datasheet, doc/datasheet.rst, gives the electrical characteristics of this run with the least, typical and greatest figure of each, the typical curves and the trim procedure.
 
 Every row of the regulator configuration simulates the seven drawn cells from their extracted layouts (capacitance only) and tnr_bias, tnr_mode and tnr_status from their schematics. signoff marks such a row "met on the schematic", because some of its cells are schematics. The divider's step-error row involves the divider alone and is marked "met", since it comes from the extracted layout only. The model rows compare the Verilog-A model, whose parameters come from block runs of the extracted OTA and divider at the same corner, with the transistors.
 
@@ -116,7 +116,7 @@ The configurations of the drawn cells judge each cell alone on its extracted lay
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Current into VOUT at 1.8 V with PGS at the corner's 50 uA gate voltage of the schematic (1.6724 V at tt, 0.76895 V at ss_cold, 2.7865 V at ff_hot, found by signoff sim --schematic of a PGS sweep in 50 uV steps). The window of 10 percent about 50 uA holds the 0.1 mV rounding of that voltage (under 1 percent of current) and the drawn fingers simulated as two devices of 10 um instead of one of two fingers (0.4 to 0.5 percent), and fails a device of the wrong width or length, whose current moves by far more | at least 45, at most 55 | 50.269 | uA | ff_hot | 50.171 | 50.269 | met |
+| Current into VOUT at 1.8 V with PGS at the corner's 50 uA gate voltage of the schematic (1.6724 V at tt, 0.76895 V at ss_cold, 2.7865 V at ff_hot, found by signoff sim --schematic of a PGS sweep in 50 uV steps). The window of 10 percent about 50 uA holds the 0.1 mV rounding of that voltage (under 1 percent of current) and the drawn fingers simulated as two devices of 10 um instead of one of two fingers (0.4 to 0.5 percent), and fails a device of the wrong width or length, whose current moves by far more | at least 45, at most 55 | 50.266 | uA | ff_hot | 50.168 | 50.266 | met |
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -128,15 +128,15 @@ The configurations of the drawn cells judge each cell alone on its extracted lay
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Follower pole, PGA over OAS at -3 dB, the active pass gate as its load, the pass device at 100 uA into 1.8 V | at least 1 | 10.779 | MHz | ss_cold | 10.779 | 13.254 | met |
+| Follower pole, PGA over OAS at -3 dB, the active pass gate as its load, the pass device at 100 uA into 1.8 V | at least 1 | 10.782 | MHz | ss_cold | 10.782 | 13.258 | met |
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Pass over sense drain current at 10 mA into VOUT at 1.8 V, SNS held at 1.8 V as tnr_limit holds it, design 1000 | at least 800, at most 1200 | 874.78 |  | ff_hot | 874.78 | 986.54 | met |
+| Pass over sense drain current at 10 mA into VOUT at 1.8 V, SNS held at 1.8 V as tnr_limit holds it, design 1000 | at least 800, at most 1200 | 874.78 |  | ff_hot | 874.78 | 987.22 | met |
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Limit current into OAS at twice the trip sense current, OAS held at its level in a short; it must exceed the active OTA's tail from tnr_bias (3.4 uA to 5.2 uA over the corners, 6 uA in the budget), which pulls OAS down in a short | at least 6 | 698.05 | uA | ff_hot | 698.05 | 1120 | met |
+| Limit current into OAS at twice the trip sense current, OAS held at its level in a short; it must exceed the active OTA's tail from tnr_bias (3.4 uA to 5.2 uA over the corners, 6 uA in the budget), which pulls OAS down in a short | at least 6 | 697.92 | uA | ff_hot | 697.92 | 1119.7 | met |
 
 The planted faults and what caught them in that run:
 
