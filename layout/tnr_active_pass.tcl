@@ -72,34 +72,7 @@ set mcon_count [cuts_along mcon [expr {$width - 0.12}]]
 carry "mcon on a strip fed by two fingers" mcon $mcon_count cuts [expr {2 * $finger_current}]
 
 # metal1 strips of the generator (0.23 um at 2.8 mA/um), each picked up at its straps
-# a segment between two pickups feeds each from its middle, a segment at a strip end feeds one
-# at each pickup a via1 column (0.29 mA a cut), a metal2 pad (2.8 mA/um) and a via2 column (0.48 mA a cut)
-set h1 [expr {[area_for via1 $via1_count] / 2.0}]
-set h2 [expr {[area_for via2 $via2_count] / 2.0}]
-set density [expr {2 * $finger_current / $width}]
-foreach net {VIN VOUT} {
-    lassign [pickups $straps($net) $width] longest shares
-    set strap_current($net) [lrepeat [llength $straps($net)] 0.0]
-    carry "metal1 strip segment, $net, longest [format %.2f $longest] um" metal1 0.23 um [expr {$density * $longest}]
-    set crossing [expr {$density * [tcl::mathfunc::max {*}$shares]}]
-    carry "via1 at a $net strip and strap" via1 $via1_count cuts $crossing
-    carry "metal2 pad at a $net strip and strap" metal2 0.46 um $crossing
-    carry "via2 at a $net strip and strap" via2 $via2_count cuts $crossing
-    foreach strip $strips {
-        lassign $strip x strip_net fed
-        if {$strip_net ne $net} continue
-        set i 0
-        foreach y $straps($net) {
-            rect metal1 [expr {$x - 0.19}] [expr {$y - $h1}] [expr {$x + 0.19}] [expr {$y + $h1}]
-            rect via1 [expr {$x - 0.13}] [expr {$y - $h1}] [expr {$x + 0.13}] [expr {$y + $h1}]
-            rect metal2 [expr {$x - 0.23}] [expr {$y - $h1}] [expr {$x + 0.23}] [expr {$y + $h1}]
-            rect via2 [expr {$x - 0.14}] [expr {$y - $h2}] [expr {$x + 0.14}] [expr {$y + $h2}]
-            set share [expr {$fed * $finger_current / $width * [lindex $shares $i]}]
-            lset strap_current($net) $i [expr {[lindex $strap_current($net) $i] + $share}]
-            incr i
-        }
-    }
-}
+pick_up_strips $strips straps strap_current $width $finger_current $via1_count $via2_count
 
 # metal3 straps (6.8 mA/um), VIN running east into its spine, VOUT ending before it
 set xs_in {}
@@ -113,29 +86,7 @@ set west_out [expr {[tcl::mathfunc::min {*}$xs_out] - 0.5}]
 set east_out [expr {[tcl::mathfunc::max {*}$xs_out] + 0.5}]
 set spine_west [expr {[tcl::mathfunc::max {*}$xs_in] + 1.0}]
 set spine_width 7.0
-set edge [expr {$spine_west + $spine_width}]
-foreach y $straps(VIN) current $strap_current(VIN) {
-    rect metal3 $west_in [expr {$y - $strap_height / 2}] $spine_west [expr {$y + $strap_height / 2}]
-    carry "metal3 strap VIN at y $y, at the spine" metal3 $strap_height um $current
-}
-
-# VOUT straps rise to a metal4 sheet through via3 along their length (0.48 mA a cut)
-set via3_rows [cuts_along via3 [expr {$strap_height - 0.2}]]
-set via3_columns [cuts_along via3 [expr {$east_out - $west_out - 0.6}]]
-foreach y $straps(VOUT) current $strap_current(VOUT) {
-    rect metal3 $west_out [expr {$y - $strap_height / 2}] $east_out [expr {$y + $strap_height / 2}]
-    rect via3 [expr {$west_out + 0.3}] [expr {$y - $strap_height / 2 + 0.1}] [expr {$east_out - 0.3}] [expr {$y + $strap_height / 2 - 0.1}]
-    carry "metal3 strap VOUT at y $y, whole current" metal3 $strap_height um $current
-    carry "via3 along the VOUT strap at y $y" via3 [expr {$via3_rows * $via3_columns}] cuts $current
-}
-
-# VIN spine on metal3 and VOUT sheet on metal4 (6.8 mA/um each), both reaching the east edge as pins
-set sheet_south [expr {[lindex $straps(VOUT) 0] - $strap_height / 2 - 0.5}]
-set sheet_north [expr {[lindex $straps(VOUT) end] + $strap_height / 2 + 0.5}]
-rect metal3 $spine_west 0.0 $edge $width
-rect metal4 [expr {$west_out - 0.2}] $sheet_south $edge $sheet_north
-carry "metal3 spine VIN, whole current" metal3 $spine_width um $limit
-carry "metal4 sheet VOUT, whole current" metal4 [expr {$sheet_north - $sheet_south}] um $limit
+lassign [draw_straps straps strap_current $strap_height $west_in $west_out $east_out $spine_west $spine_width $width] edge sheet_south sheet_north via3_per_strap
 
 # gate line across every finger and the sense device
 set gate_line [expr {$width + 0.205}]
@@ -201,7 +152,7 @@ foreach net {VIN VOUT} {
         carry "all $type of $net" $type $total($type) cuts $limit
     }
 }
-carry "all via3 of VOUT" via3 [expr {[llength $straps(VOUT)] * $via3_rows * $via3_columns}] cuts $limit
+carry "all via3 of VOUT" via3 [expr {[llength $straps(VOUT)] * $via3_per_strap}] cuts $limit
 
 puts [format "%-44s %-7s %13s %11s %11s %11s" item layer size "at $design mA" "at $limit mA" "allowed"]
 foreach line $table {puts $line}

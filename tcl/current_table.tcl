@@ -54,3 +54,67 @@ proc pickups {ys top} {
     }
     return [list $longest $shares]
 }
+
+# via1, a metal2 pad and via2 where each strip of a terminal crosses each strap of that terminal
+# A segment between two pickups feeds each from its middle, and a segment at a strip end feeds one.
+proc pick_up_strips {strips straps_name currents_name width finger_current via1_count via2_count} {
+    upvar 1 $straps_name straps $currents_name strap_current
+    set h1 [expr {[area_for via1 $via1_count] / 2.0}]
+    set h2 [expr {[area_for via2 $via2_count] / 2.0}]
+    foreach net {VIN VOUT} {
+        set fed_most 0
+        foreach strip $strips {
+            if {[lindex $strip 1] eq $net} {set fed_most [expr {max($fed_most, [lindex $strip 2])}]}
+        }
+        set density [expr {$fed_most * $finger_current / $width}]
+        lassign [pickups $straps($net) $width] longest shares
+        set strap_current($net) [lrepeat [llength $straps($net)] 0.0]
+        carry "metal1 strip segment, $net, longest [format %.2f $longest] um" metal1 0.23 um [expr {$density * $longest}]
+        set crossing [expr {$density * [tcl::mathfunc::max {*}$shares]}]
+        carry "via1 at a $net strip and strap" via1 $via1_count cuts $crossing
+        carry "metal2 pad at a $net strip and strap" metal2 0.46 um $crossing
+        carry "via2 at a $net strip and strap" via2 $via2_count cuts $crossing
+        foreach strip $strips {
+            lassign $strip x strip_net fed
+            if {$strip_net ne $net} continue
+            set i 0
+            foreach y $straps($net) {
+                rect metal1 [expr {$x - 0.19}] [expr {$y - $h1}] [expr {$x + 0.19}] [expr {$y + $h1}]
+                rect via1 [expr {$x - 0.13}] [expr {$y - $h1}] [expr {$x + 0.13}] [expr {$y + $h1}]
+                rect metal2 [expr {$x - 0.23}] [expr {$y - $h1}] [expr {$x + 0.23}] [expr {$y + $h1}]
+                rect via2 [expr {$x - 0.14}] [expr {$y - $h2}] [expr {$x + 0.14}] [expr {$y + $h2}]
+                set share [expr {$fed * $finger_current / $width * [lindex $shares $i]}]
+                lset strap_current($net) $i [expr {[lindex $strap_current($net) $i] + $share}]
+                incr i
+            }
+        }
+    }
+}
+
+# metal3 straps, VIN running east into a metal3 spine and VOUT rising through via3 along its
+# length to a metal4 sheet, both reaching the east edge; returns the edge, the sheet's extent
+# and the via3 cuts of each VOUT strap
+proc draw_straps {straps_name currents_name height west_in west_out east_out spine_west spine_width top} {
+    upvar 1 $straps_name straps $currents_name strap_current
+    global limit
+    set edge [expr {$spine_west + $spine_width}]
+    foreach y $straps(VIN) current $strap_current(VIN) {
+        rect metal3 $west_in [expr {$y - $height / 2}] $spine_west [expr {$y + $height / 2}]
+        carry "metal3 strap VIN at y $y, at the spine" metal3 $height um $current
+    }
+    set via3_rows [cuts_along via3 [expr {$height - 0.2}]]
+    set via3_columns [cuts_along via3 [expr {$east_out - $west_out - 0.6}]]
+    foreach y $straps(VOUT) current $strap_current(VOUT) {
+        rect metal3 $west_out [expr {$y - $height / 2}] $east_out [expr {$y + $height / 2}]
+        rect via3 [expr {$west_out + 0.3}] [expr {$y - $height / 2 + 0.1}] [expr {$east_out - 0.3}] [expr {$y + $height / 2 - 0.1}]
+        carry "metal3 strap VOUT at y $y, whole current" metal3 $height um $current
+        carry "via3 along the VOUT strap at y $y" via3 [expr {$via3_rows * $via3_columns}] cuts $current
+    }
+    set sheet_south [expr {[lindex $straps(VOUT) 0] - $height / 2 - 0.5}]
+    set sheet_north [expr {[lindex $straps(VOUT) end] + $height / 2 + 0.5}]
+    rect metal3 $spine_west 0.0 $edge $top
+    rect metal4 [expr {$west_out - 0.2}] $sheet_south $edge $sheet_north
+    carry "metal3 spine VIN, whole current" metal3 $spine_width um $limit
+    carry "metal4 sheet VOUT, whole current" metal4 [expr {$sheet_north - $sheet_south}] um $limit
+    return [list $edge $sheet_south $sheet_north [expr {$via3_rows * $via3_columns}]]
+}
