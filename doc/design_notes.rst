@@ -286,7 +286,7 @@ The first drawn follower failed Magic's DRC on its via2 cuts, drawn 0.26 um wide
 Active OTA offset on the drawn cell
 -----------------------------------
 
-The first drawing of the active OTA kept the schematic's sizes, a pair of 50 um by 1 um a side and loads of 28 um and 36 um by 1.8 um in unit fingers, and missed its own offset row. On the extracted layout 3 sigma of 30 samples spanned -13.89 mV to -1.59 mV (sigma 2.05 mV) against -14.42 mV to -3.02 mV (signoff run of tnr_active_ota). The loads' share of the offset falls only with their length, and longer loads raise the OTA's gain and with it the active loop's crossover. The pair is now 8 fingers of 12.5 um by 0.9 um a side, whose shorter length takes back most of the gain, and the loads are 7 and 9 units of 8 um by 5.4 um. The extracted cell then gives -12.09 mV to -5.98 mV (sigma 1.02 mV) about a designed -9.18 mV, and the active loop keeps 79 deg to 91 deg at 10 mA (loop_active by signoff sim, extracted cell). A pair twice as wide met the row too, but its drain capacitance on OAS lifted VOUT by up to 10.3 mV at the wake against 3 mV, so the pair stays at 100 um a side. Every size tried, with its runs, is in doc/active_ota_offset_attempts.rst.
+The first drawing of the active OTA kept the schematic's sizes, a pair of 50 um by 1 um a side and loads of 28 um and 36 um by 1.8 um in unit fingers, and missed its own offset row. On the extracted layout 3 sigma of 30 samples spanned -13.89 mV to -1.59 mV (sigma 2.05 mV) against -14.42 mV to -3.02 mV (signoff run of tnr_active_ota). The loads' share of the offset falls only with their length, and longer loads raise the OTA's gain and with it the active loop's crossover. The pair is now 8 fingers of 12.5 um by 0.9 um a side, whose shorter length takes back most of the gain, and the loads are 7 and 9 units of 8 um by 5.4 um. The extracted cell then gives -12.09 mV to -5.98 mV (sigma 1.02 mV) about a designed -9.18 mV, and the active loop keeps 79 deg to 91 deg at 10 mA (loop_active by signoff sim, extracted cell). A pair twice as wide met the row too, but lifted VOUT by up to 10.3 mV at the wake against 3 mV, and wake runs of schematic variants showed that the pair's width, not the loads' area, sets that rise, so the pair stays at 100 um a side. Every size tried, with its runs, is in doc/active_ota_offset_attempts.rst.
 
 Planted faults behind a drawn cell
 ----------------------------------
@@ -347,7 +347,7 @@ The three loops were run again with the seven drawn cells extracted. The schemat
      - 82.3 against 78.2 deg
      - 71.8 against 71.8 deg
 
-The active loop at 10 mA loses most, about 6 deg to the resized active OTA's higher gain (90.4, 96.8 and 91.1 deg on its schematic in finger form) and about 11 deg at tt and ff_hot to the OTA's extracted wiring on OAS and MIR (doc/active_ota_offset_attempts.rst). The standby loop's margin at ff_hot and 50 uA falls by only 0.4 deg, and the drawn standby pass device puts about 5 fF on PGS, as its schematic's estimate did. None of these includes the wires between the cells, which come with the macro.
+The active loop at 10 mA loses most. About 6 deg at tt and ff_hot comes with the resized active OTA on its schematic in finger form (90.4, 96.8 and 91.1 deg), whose gain rose from 42.1 dB to 43.8 dB, and about 11 deg more at tt and ff_hot with the OTA's extraction (doc/active_ota_offset_attempts.rst). The standby loop's margin at ff_hot and 50 uA falls by only 0.4 deg, and the drawn standby pass device puts about 5 fF on PGS, as its schematic's estimate did. None of these includes the wires between the cells, which come with the macro.
 
 Against the schematic rows of the CI run of commit b60c44b, seven rows moved by more than a tenth of their margin, all still met.
 

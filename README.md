@@ -2,7 +2,7 @@
 
 The tetherless node regulator is a SKY130 hard macro that supplies 1.8 V to an energy-harvested wireless sensor node from a storage capacitor of 2.2 V to 4.0 V, over 0 C to 70 C. It is built on 5 V devices (g5v0d10v5 and the native nfet_05v0_nvt). Two regulators share the output, one trimmed feedback divider and one current reference. The node's STATE pin selects which of them regulates.
 
-In standby an NMOS-input five-transistor OTA drives a small pass PMOS directly and holds loads up to 50 uA on under 0.8 uA of quiescent current. In active mode a larger five-transistor OTA drives a wide pass PMOS through a native NMOS source follower and holds 10 mA. The idle regulator has its pass gate pulled to VIN and its OTA bias cut. The active OTA carries a designed offset, so that its level at light load lies below the standby level (13.2 mV to 15.3 mV below at code 16 over the three corners, wake bench in the CI run below, seven drawn cells extracted) and a wake lifts the output by at most 1.43 mV over 30 trimmed samples, against the 3 mV allowed. Its output is held at VIN until the bias cell reports that the active tail current flows. The divider is made of res_high_po units, and five binary-weighted segments shorted by pin-driven switches move the output in steps of 3.75 mV. A production trim procedure in Tcl measures the untrimmed output at 27 C and 3.0 V, picks the code and verifies it, and computes the settling wait after each code change from the loop's measured response.
+In standby an NMOS-input five-transistor OTA drives a small pass PMOS directly and holds loads up to 50 uA on under 0.8 uA of quiescent current. In active mode a larger five-transistor OTA drives a wide pass PMOS through a native NMOS source follower and holds 10 mA. The idle regulator has its pass gate pulled to VIN and its OTA bias cut. The active OTA carries a designed offset, so that its level at light load lies below the standby level (13.2 mV to 15.3 mV below at code 16 over the three corners, wake bench in the CI run below, seven drawn cells extracted) and a wake lifts the output by at most 1.43 mV over 30 trimmed samples against the 3 mV allowed (wake_trimmed bench in the same run). Its output is held at VIN until the bias cell reports that the active tail current flows. The divider is made of res_high_po units, and five binary-weighted segments shorted by pin-driven switches move the output in steps of 3.75 mV. A production trim procedure in Tcl measures the untrimmed output at 27 C and 3.0 V, picks the code and verifies it, and computes the settling wait after each code change from the loop's measured response.
 
 A power-on latch keeps the active regulator off after VIN comes up, whatever STATE does, until PGOOD first rises, so every power-up and every hot-plug of a charged storage capacitor charges the output through the small standby pass device alone. A current limit bounds the active pass current in a short, and two push-pull outputs in the VOUT domain tell the node when VOUT is within its window (PGOOD) and when the active regulator holds the output after STATE rises (READY).
 
