@@ -5,7 +5,7 @@ The tetherless node regulator (tnr_regulator) is a SKY130 hard macro that suppli
 
 Two regulators share the output, one trimmed feedback divider and one current reference, and the node's STATE pin selects which of them regulates. In standby an NMOS-input five-transistor OTA drives a small pass PMOS directly. In active mode a larger five-transistor OTA drives a wide pass PMOS through a native NMOS source follower. The idle regulator has its pass gate pulled to VIN and its OTA bias cut. The divider is made of res_high_po units, and five binary-weighted segments shorted by pin-driven switches move the output in steps of 3.75 mV over a range of about -58 mV to +57 mV.
 
-A power-on latch keeps the active regulator off after VIN comes up, whatever STATE does, until PGOOD first rises, so that every power-up and every hot-plug of a charged storage capacitor charges the output through the small standby pass device alone. A current limit bounds the active pass current in a short. Two push-pull outputs in the VOUT domain tell the node when VOUT is within its window (PGOOD) and when the active regulator holds the output after STATE rises (READY).
+A power-on latch keeps the active regulator off after VIN comes up, whatever STATE does, until PGOOD first rises, so that a power-up from VIN = 0 and a hot-plug of a charged storage capacitor charge the output through the small standby pass device alone. A short drop-out of VIN in active mode leaves the latch set, and at the two corner crossings that signoff/pending lists, with STATE tied to VOUT, the active loop takes the last part of a power-up's charge. A current limit bounds the active pass current in a short. Two push-pull outputs in the VOUT domain tell the node when VOUT is within its window (PGOOD) and when the active regulator holds the output after STATE rises (READY).
 
 Block diagram
 -------------
@@ -89,7 +89,7 @@ Pins
    * - VREF
      - analog input
      - 1.2 V
-     - reference, a gate load only
+     - reference, a gate load only, at 1.2 V before VIN rises
    * - STATE
      - logic input
      - 0 V or VOUT
@@ -129,7 +129,7 @@ Operating conditions
      - 27
      - 70
      - C
-   * - Reference VREF, through up to 10 kohm
+   * - Reference VREF, through up to 10 kohm, at its level before VIN rises
      -
      - 1.2
      -
@@ -255,7 +255,9 @@ STATE may be tied to VOUT. At power-up the regulator then starts in standby and 
 Power-up and start-up load
 --------------------------
 
-After VIN comes up, the power-on latch in tnr_mode holds the active regulator off, whatever STATE does, until PGOOD first rises. Only the standby pass device charges the output capacitor until then, at full gate drive. Once the latch is set, STATE alone selects the loop. With STATE tied to VOUT the active loop wakes as in a handover, by which time the standby loop has brought VOUT to its level. A VIN detector of the latch's own, designed to trip near 1.5 V, clears the latch. The latch holds through a dip of VIN to 1.9 V in active mode at 10 mA, so the active loop keeps running through a brown-out.
+After VIN comes up, the power-on latch in tnr_mode holds the active regulator off, whatever STATE does, until PGOOD first rises. Only the standby pass device charges the output capacitor until then, at full gate drive. Once the latch is set, STATE alone selects the loop. With STATE tied to VOUT the active loop wakes as in a handover, by which time the standby loop has brought VOUT to its level. VREF must be at 1.2 V before VIN rises. With VREF absent the PGOOD comparator takes the output as good, so the power-on latch can set before the output has charged, and with STATE tied to VOUT the active loop then charges it at a supply current far above the 5 mA limit of the power-up peak.
+
+A VIN detector of the latch's own clears the latch once VIN has stayed below about 1.5 V for milliseconds. A shorter drop-out leaves the latch set. After VIN falls to 0.5 V for 100 us in active mode at 10 mA, the active loop recharges the output on the return at a supply current far above the 5 mA limit of the power-up peak, so that limit does not hold for such a return. The latch holds through a dip of VIN to 1.9 V in active mode at 10 mA, so the active loop keeps running through a brown-out.
 
 .. list-table::
    :header-rows: 1
@@ -600,7 +602,7 @@ The following were not run or not checked, and no figure above covers them.
 - The model's dynamics. The model is written and compared for DC only, and the settling wait is checked on the transistors.
 - The reference VREF itself, which the benches supply from an ideal source through 10 kohm, and a supply-compensated reference, which is left for later.
 - ESD, latch-up, ageing and the package.
-- The clearing threshold of the latch's VIN detector alone. The brown-out bench shows that the latch holds at 1.9 V, and the power-up and hot-plug benches that it starts cleared.
+- How the time that the latch's VIN detector takes to clear the latch depends on the depth and length of a drop-out of VIN. A drop-out of 100 us to 0.5 V or 1.2 V in active mode leaves the latch set.
 - A short of VOUT in standby, and a short at power-up before PGOOD rises.
 - PGOOD and READY into loads other than the 1 pF of a CMOS input.
 

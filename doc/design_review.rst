@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed against the specification before design work, by reading and hand calculation from the kit's model cards, and a second reading of the plan added two cases. The first built circuit was then reviewed by simulation of its schematic netlists, and the changed plan once more by reading, which added the cases from power-up with STATE tied to VOUT onwards. Each case below is kept with its fix and with the bench or test that covers it.
 
-The circuit with its drawn standby OTA and divider was then reviewed by simulation at tt, ss_cold and ff_hot, which found that nothing bounds the active pass current and nothing tells the node when VOUT is valid. The plan beyond the specification that followed (a power-on latch, a current limit, PGOOD and READY) was read twice more, and a build that joined the first cuts of those parts was simulated once. The plan for drawing the remaining cells and assembling the macro was then read against its budgets, which gave the last two cases. Those cases stand in the second table.
+The circuit with its drawn standby OTA and divider was then reviewed by simulation at tt, ss_cold and ff_hot, which found that nothing bounds the active pass current and nothing tells the node when VOUT is valid. The plan beyond the specification that followed (a power-on latch, a current limit, PGOOD and READY) was read twice more, and a build that joined the first cuts of those parts was simulated once. The plan for drawing the remaining cells and assembling the macro was then read against its budgets, which gave two more cases. Those cases stand in the second table.
 
 .. list-table::
    :header-rows: 1
@@ -154,3 +154,7 @@ The circuit with its drawn standby OTA and divider was then reviewed by simulati
      - serious
      - Each drawn cell has the pins of these nets on the edge that faces its partner in the macro. The standby pass device has PGS on its south edge, to abut the standby OTA's PGS pin. OAS is on the active OTA's east edge, the follower's west edge and the limit's south edge near its west end, PGA on the follower's east edge and the pass device's west edge, and SNS on the pass device's west edge and the limit's east edge. Once the macro is drawn with short wires between these edges, the regulator's configuration lists it in place of the leaf cells.
      - standby_phase_margin, limit_phase_margin and the rows at 70 C and 2.2 V on the drawn leaf cells, which still leave out the wires between cells. The extracted macro is open in signoff/pending as layout_macro.
+   * - A 100 us drop-out of VIN to 0.5 V in active mode leaves the latch set, and VREF rising after VIN sets it early.
+     - moderate
+     - The datasheet narrows its latch claims and requires VREF before VIN.
+     - No row or bench.

@@ -4,7 +4,7 @@ The tetherless node regulator is a SKY130 hard macro that supplies 1.8 V to an e
 
 In standby an NMOS-input five-transistor OTA drives a small pass PMOS directly and holds loads up to 50 uA on under 0.8 uA of quiescent current. In active mode a larger five-transistor OTA drives a wide pass PMOS through a native NMOS source follower and holds 10 mA. The idle regulator has its pass gate pulled to VIN and its OTA bias cut. The active OTA carries a designed offset, so that its level at light load lies below the standby level (13.2 mV to 15.3 mV below at code 16 over the three corners, wake bench in the CI run below, seven drawn cells extracted) and a wake lifts the output by at most 1.43 mV over 30 trimmed samples against the 3 mV allowed (wake_trimmed bench in the same run). Its output is held at VIN until the bias cell reports that the active tail current flows. The divider is made of res_high_po units, and five binary-weighted segments shorted by pin-driven switches move the output in steps of 3.75 mV. A production trim procedure in Tcl measures the untrimmed output at 27 C and 3.0 V, picks the code and verifies it, and computes the settling wait after each code change from the loop's measured response.
 
-A power-on latch keeps the active regulator off after VIN comes up, whatever STATE does, until PGOOD first rises, so every power-up and every hot-plug of a charged storage capacitor charges the output through the small standby pass device alone. A current limit bounds the active pass current in a short, and two push-pull outputs in the VOUT domain tell the node when VOUT is within its window (PGOOD) and when the active regulator holds the output after STATE rises (READY).
+A power-on latch keeps the active regulator off after VIN comes up, whatever STATE does, until PGOOD first rises, so that a power-up from VIN = 0 and a hot-plug of a charged storage capacitor charge the output through the small standby pass device alone. A short drop-out of VIN in active mode leaves the latch set, and at the two corner crossings that signoff/pending lists, with STATE tied to VOUT, the active loop takes the last part of a power-up's charge. A current limit bounds the active pass current in a short, and two push-pull outputs in the VOUT domain tell the node when VOUT is within its window (PGOOD) and when the active regulator holds the output after STATE rises (READY).
 
 Seven leaf cells are drawn in Magic and simulated from their extracted netlists in every row: the standby OTA and its pass device, the divider, and the whole active path (the active OTA, the follower, the active pass device with its sense device, and the current limit). The bias cell (tnr_bias), the mode cell with the power-on latch (tnr_mode) and the status cell (tnr_status) are simulated from their schematics with estimated wire loads until they are drawn, and signoff/pending lists them. A Verilog-A model of the standby loop and the divider, compiled by OpenVAF, takes its parameters from block runs of the extracted cells at each corner, agrees with the transistors' trimmed output, and gives the trim yield of 1,000 samples. The datasheet is doc/datasheet.rst.
 
@@ -30,7 +30,7 @@ Seven leaf cells are drawn in Magic and simulated from their extracted netlists 
 | VIN | supply | 2.2 V to 4.0 V | storage capacitor |
 | VSS | ground | 0 V | substrate and every return |
 | VOUT | output | 1.8 V | load and the external 4.7 uF capacitor (0.1 ohm ESR) |
-| VREF | analog input | 1.2 V | reference, gate load only |
+| VREF | analog input | 1.2 V | reference, gate load only, at 1.2 V before VIN rises |
 | STATE | logic input | 0 V or VOUT | high selects the active regulator, with hysteresis and a weak pull-down |
 | TRIM0 to TRIM4 | logic inputs | 0 V or VOUT | bit i high puts a segment of 2^i units in series |
 | PGOOD | logic output | 0 V or VOUT | high while VOUT is above 94.4 percent of its trimmed level, low from power-up until then |
