@@ -255,9 +255,9 @@ STATE may be tied to VOUT. At power-up the regulator then starts in standby and 
 Power-up and start-up load
 --------------------------
 
-After VIN comes up, the power-on latch in tnr_mode holds the active regulator off, whatever STATE does, until PGOOD first rises. Only the standby pass device charges the output capacitor until then, at full gate drive. Once the latch is set, STATE alone selects the loop. With STATE tied to VOUT the active loop wakes as in a handover, by which time the standby loop has brought VOUT to its level. VREF must be at 1.2 V before VIN rises. With VREF absent the PGOOD comparator takes the output as good, so the power-on latch can set before the output has charged, and with STATE tied to VOUT the active loop then charges it at a supply current far above the 5 mA limit of the power-up peak.
+After VIN comes up, the power-on latch in tnr_mode holds the active regulator off, whatever STATE does, until PGOOD first rises. Only the standby pass device charges the output capacitor until then, at full gate drive. Once the latch is set, STATE alone selects the loop. With STATE tied to VOUT the active loop wakes as in a handover, by which time the standby loop has brought VOUT to its level.
 
-A VIN detector of the latch's own clears the latch once VIN has stayed below about 1.5 V for milliseconds. A shorter drop-out leaves the latch set. After VIN falls to 0.5 V for 100 us in active mode at 10 mA, the active loop recharges the output on the return at a supply current far above the 5 mA limit of the power-up peak, so that limit does not hold for such a return. The latch holds through a dip of VIN to 1.9 V in active mode at 10 mA, so the active loop keeps running through a brown-out.
+A VIN detector of the latch's own, designed to trip near 1.5 V, clears the latch once VIN has stayed below that level for milliseconds. A shorter drop-out leaves the latch set. After VIN falls to 0.5 V for 100 us in active mode at 10 mA, the active loop recharges the output on the return at a supply current far above the 5 mA limit of the power-up peak, so that limit does not hold for such a return. The latch holds through a dip of VIN to 1.9 V in active mode at 10 mA, so the active loop keeps running through a brown-out. VREF must be at 1.2 V before VIN rises. With VREF absent the PGOOD comparator takes the output as good, so the power-on latch can set before the output has charged, and with STATE tied to VOUT the active loop then charges it at a supply current far above the 5 mA limit of the power-up peak. The drop-out and the late VREF were simulated at tt, the late VREF also at ff_hot, on the macro with the seven drawn cells extracted and the bias, mode and status cells from their schematics, and no bench of the project repeats them.
 
 .. list-table::
    :header-rows: 1
